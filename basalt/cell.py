@@ -1,0 +1,177 @@
+import dataclasses
+from pathlib import Path
+
+from . import schematic
+from .template import ROOT, BasaltError, load_toml
+
+KINDS = ("logic", "tap", "fill")
+SUPPLIES = ("VDD", "VSS")
+DIRECTIONS = ("input", "output")
+
+
+@dataclasses.dataclass
+class Chain:
+    """Series devices of one row, left to right, with the nets between them."""
+
+    devices: list
+    nets: list  # len(devices) + 1, the diffusion nets from left to right
+
+    def flipped(self):
+        return Chain(self.devices[::-1], self.nets[::-1])
+
+
+@dataclasses.dataclass
+class Stack:
+    index: int
+    nmos: Chain
+    pmos: Chain
+
+    @property
+    def columns(self):
+        return len(self.nmos.devices)
+
+    def ends(self, flip):
+        """(left nets, right nets) as (nMOS net, pMOS net) pairs."""
+        n, p = (self.nmos.flipped(), self.pmos.flipped()) if flip else (self.nmos, self.pmos)
+        return (n.nets[0], p.nets[0]), (n.nets[-1], p.nets[-1])
+
+    def widths(self):
+        return (self.nmos.devices[0].width, self.pmos.devices[0].width)
+
+    def nets(self):
+        found = set(self.nmos.nets) | set(self.pmos.nets)
+        found |= {device.gate for device in self.nmos.devices + self.pmos.devices}
+        return found - set(SUPPLIES)
+
+    def signature(self):
+        return (tuple(self.nmos.nets), tuple(self.pmos.nets),
+                tuple((d.gate, d.width, d.length) for d in self.nmos.devices),
+                tuple((d.gate, d.width, d.length) for d in self.pmos.devices))
+
+
+@dataclasses.dataclass
+class Cell:
+    name: str
+    kind: str
+    schematic: schematic.Schematic
+    pins: dict  # name: {"direction": ..., "function": ...}
+    stacks: list
+    sites: int
+    storage: list
+    description: dict
+
+
+def source_paths(name, folder=None):
+    folder = Path(folder or ROOT / "cells")
+    return folder / f"{name}.spice", folder / f"{name}.toml"
+
+
+def load(name, folder=None, template=None):
+    from .template import template as load_template
+
+    rules = template or load_template()
+    spice, toml = source_paths(name, folder)
+    circuit = schematic.read(spice, name)
+    description = load_toml(toml)
+    unknown = set(description) - {"kind", "sites", "pins", "stack", "storage", "sensitive_pairs"}
+    if unknown:
+        raise BasaltError(f"{toml}: unknown keys {', '.join(sorted(unknown))}")
+    kind = description.get("kind")
+    if kind not in KINDS:
+        raise BasaltError(f"{toml}: kind must be one of {', '.join(KINDS)}, not {kind!r}")
+    for supply in SUPPLIES:
+        if supply not in circuit.ports:
+            raise BasaltError(f"{spice}: {name} has no port {supply}")
+    pins = description.get("pins", {})
+    for pin, settings in pins.items():
+        if pin not in circuit.ports:
+            raise BasaltError(f"{toml}: pin {pin} is not a port of the schematic {spice.name}")
+        if settings.get("direction") not in DIRECTIONS:
+            raise BasaltError(f"{toml}: pin {pin} needs a direction, one of {', '.join(DIRECTIONS)}")
+    for port in circuit.ports:
+        if port not in pins and port not in SUPPLIES:
+            raise BasaltError(f"{toml}: the schematic's port {port} has no pin entry")
+    storage = description.get("storage", [])
+    for node in storage:
+        if node not in circuit.nets():
+            raise BasaltError(f"{toml}: storage node {node} is no net of the schematic")
+    if kind == "logic":
+        if not circuit.devices:
+            raise BasaltError(f"{spice}: a logic cell needs devices")
+        stacks = make_stacks(circuit, description.get("stack", []), toml, rules)
+        sites = 0
+    else:
+        if circuit.devices or description.get("stack"):
+            raise BasaltError(f"{toml}: a {kind} cell holds no devices")
+        sites = description.get("sites")
+        if not isinstance(sites, int) or sites < 1:
+            raise BasaltError(f"{toml}: a {kind} cell needs a whole number of sites")
+        stacks = []
+    return Cell(name, kind, circuit, pins, stacks, sites, storage, description)
+
+
+def make_stacks(circuit, entries, where, rules):
+    devices = {device.name: device for device in circuit.devices}
+    used = []
+    stacks = []
+    if not entries:
+        raise BasaltError(f"{where}: a logic cell lists its stacks")
+    for index, entry in enumerate(entries):
+        rows = {}
+        for row, model in (("nmos", rules.nmos.model), ("pmos", rules.pmos.model)):
+            names = entry.get(row, [])
+            if not names:
+                raise BasaltError(f"{where}: stack {index} has no {row} devices")
+            for name in names:
+                if name not in devices:
+                    raise BasaltError(f"{where}: stack {index} names {name}, which the schematic lacks")
+                if devices[name].model != model:
+                    raise BasaltError(f"{where}: {name} is a {devices[name].model}, not a {model}")
+                used.append(name)
+            rows[row] = chain([devices[name] for name in names], where, index)
+        if len(rows["nmos"].devices) != len(rows["pmos"].devices):
+            raise BasaltError(f"{where}: stack {index} has {len(rows['nmos'].devices)} nMOS and {len(rows['pmos'].devices)} pMOS columns")
+        stacks.append(Stack(index, rows["nmos"], rows["pmos"]))
+    twice = {name for name in used if used.count(name) > 1}
+    if twice:
+        raise BasaltError(f"{where}: {', '.join(sorted(twice))} stands in more than one stack")
+    missing = [name for name in devices if name not in used]
+    if missing:
+        raise BasaltError(f"{where}: {', '.join(missing)} stands in no stack")
+    for device in circuit.devices:
+        check_size(device, rules, where)
+    return stacks
+
+
+def check_size(device, rules, where):
+    row = rules.nmos if device.kind == "n" else rules.pmos
+    supply = "VSS" if device.kind == "n" else "VDD"
+    if device.body != supply:
+        raise BasaltError(f"{where}: the body of {device.name} is {device.body}, not {supply}")
+    if device.width > row.max_finger_width + 1e-9:
+        raise BasaltError(f"{where}: {device.name} has a finger {device.width:g} um wide; the template allows {row.max_finger_width:g} um")
+    if device.width < rules.rules.activ_width or device.length < rules.gate.min_length - 1e-9 or device.length > rules.gate.max_length + 1e-9:
+        raise BasaltError(f"{where}: {device.name} is {device.width:g} by {device.length:g} um, outside the template's sizes")
+    for value in (device.width, device.length):
+        if abs(value / rules.grid - round(value / rules.grid)) > 1e-6:
+            raise BasaltError(f"{where}: {device.name} has a size off the {rules.grid:g} um grid")
+
+
+def chain(devices, where, index):
+    """Order the diffusion nets of a series chain, trying the first device both ways."""
+    first = devices[0]
+    for start, middle in ((first.source, first.drain), (first.drain, first.source)):
+        nets = [start, middle]
+        for device in devices[1:]:
+            if device.source == nets[-1]:
+                nets.append(device.drain)
+            elif device.drain == nets[-1]:
+                nets.append(device.source)
+            else:
+                break
+        else:
+            widths = {device.width for device in devices}
+            if len(widths) > 1:
+                raise BasaltError(f"{where}: stack {index} mixes finger widths in one row")
+            return Chain(list(devices), nets)
+    raise BasaltError(f"{where}: the devices {', '.join(d.name for d in devices)} of stack {index} are not a series chain")

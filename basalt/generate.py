@@ -1,0 +1,72 @@
+import argparse
+import sys
+from pathlib import Path
+
+from . import cell as cells
+from . import layout, place, route, views
+from .template import ROOT, BasaltError, nm, template
+
+
+def build(name, rules, folder=None, width_conflicts=None, cut_conflicts=None):
+    """Every view of one cell, in memory: {relative path: text or the drawing}."""
+    cell = cells.load(name, folder, rules)
+    height = nm(rules.site.height)
+    placement = None
+    if cell.kind == "logic":
+        placement = place.place(cell, rules, width_conflicts, cut_conflicts)
+        width = placement.cell_width
+    else:
+        width = cell.sites * nm(rules.site.width)
+    drawing = layout.Drawing(name, width, height)
+    layout.frame(drawing, rules)
+    if cell.kind == "tap":
+        layout.tap_columns(drawing, rules, width // 2)
+    if cell.kind == "logic":
+        layout.devices(drawing, cell, placement, rules)
+        access = route.route(drawing, cell, rules)
+        for pin, (_, x, y) in sorted(access.items()):
+            drawing.labels.append(("Metal1.text", pin, x, y))
+        drawing.access = access
+    command = f"python -m basalt.generate {name}"
+    return cell, drawing, {
+        f"lef/{name}.lef": views.lef(drawing, cell, rules, command),
+        f"cdl/{name}.cdl": views.cdl(cell, command),
+        f"verilog/{name}.v": views.verilog(cell, command),
+        f"gds/{name}.placement.txt": views.placement_report(cell, placement, drawing, command),
+        f"lef/{rules.site.name}.lef": views.site_lef(rules, "python -m basalt.generate"),
+    }
+
+
+def write(name, out, rules, folder=None, width_conflicts=None, cut_conflicts=None):
+    cell, drawing, texts = build(name, rules, folder, width_conflicts, cut_conflicts)
+    out = Path(out)
+    for relative, text in texts.items():
+        target = out / relative
+        target.parent.mkdir(parents=True, exist_ok=True)
+        target.write_text(text)
+    views.gds(drawing, cell, out / "gds" / f"{name}.gds")
+    return cell, drawing
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m basalt.generate")
+    parser.add_argument("cells", nargs="+")
+    parser.add_argument("--out", default=str(ROOT / "build"))
+    parser.add_argument("--cells-folder", default=None)
+    parser.add_argument("--template", default=None)
+    parser.add_argument("--width-conflicts", type=int, default=None)
+    parser.add_argument("--cut-conflicts", type=int, default=None)
+    args = parser.parse_args(argv)
+    try:
+        rules = template(args.template)
+        for name in args.cells:
+            write(name, args.out, rules, args.cells_folder, args.width_conflicts, args.cut_conflicts)
+            print(f"generated {name}")
+    except BasaltError as error:
+        print(f"basalt.generate: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

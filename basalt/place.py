@@ -1,0 +1,188 @@
+import dataclasses
+import itertools
+
+from ortools.sat.python import cp_model
+
+from .template import BasaltError, nm
+
+
+class Geometry:
+    """Column widths in nm, the same numbers for the solver and the drawing."""
+
+    def __init__(self, rules):
+        r = rules.rules
+        self.contact = nm(r.contact)
+        self.end = nm(r.activ_contact_enclosure + r.contact + r.contact_to_gate)
+        self.contacted = nm(2 * r.contact_to_gate + r.contact)
+        self.gate_space = nm(r.gate_space)
+        self.pad = nm(rules.gate.pad)
+        self.activ_space = nm(r.activ_space)
+        self.side = nm(rules.cells.activ_to_side)
+        self.site = nm(rules.site.width)
+        self.break_gap = 2 * self.end + self.activ_space
+
+    def overhang(self, length):
+        return max(0, (self.pad - length) // 2)
+
+    def gap(self, left, right, contacted):
+        spacing = self.gate_space + self.overhang(left) + self.overhang(right)
+        return max(self.contacted, spacing) if contacted else spacing
+
+    def shared_gap(self, left, right):
+        return self.gap(left, right, True)
+
+
+def column_lengths(stack, flip=False):
+    lengths = [nm(max(n.length, p.length)) for n, p in zip(stack.nmos.devices, stack.pmos.devices)]
+    return lengths[::-1] if flip else lengths
+
+
+def contacted_nets(cell):
+    """Nets whose diffusion needs a contact: any net but a chain's private inner node."""
+    uses = {}
+    for device in cell.schematic.devices:
+        for role, net in (("d", device.drain), ("g", device.gate), ("s", device.source)):
+            uses.setdefault(net, []).append((device.name, role))
+    private = set()
+    for stack in cell.stacks:
+        for row in (stack.nmos, stack.pmos):
+            for k, net in enumerate(row.nets[1:-1], 1):
+                pair = {row.devices[k - 1].name, row.devices[k].name}
+                if net not in cell.schematic.ports and {name for name, _ in uses[net]} == pair and all(role != "g" for _, role in uses[net]):
+                    private.add(net)
+    return set(uses) - private
+
+
+def inner_width(stack, geometry, contacted):
+    lengths = column_lengths(stack)
+    width = sum(lengths)
+    for k in range(1, len(lengths)):
+        needs = stack.nmos.nets[k] in contacted or stack.pmos.nets[k] in contacted
+        width += geometry.gap(lengths[k - 1], lengths[k], needs)
+    return width
+
+
+@dataclasses.dataclass
+class Placement:
+    order: list  # stack indices, left to right
+    flips: list  # per stack index
+    shared: list  # per boundary between neighbours
+    width: int  # nm, before rounding to sites
+    cell_width: int
+    cuts: list  # nets crossing each boundary
+    conflicts: dict  # stage: conflicts
+    status: dict
+
+
+def can_share(left, left_flip, right, right_flip):
+    _, facing = left.ends(left_flip)
+    other, _ = right.ends(right_flip)
+    return facing == other and left.widths() == right.widths()
+
+
+def solve(model, limit, seed, workers, stage):
+    solver = cp_model.CpSolver()
+    solver.parameters.num_workers = workers
+    solver.parameters.random_seed = seed
+    solver.parameters.max_number_of_conflicts = limit
+    solver.parameters.log_search_progress = False
+    status = solver.Solve(model)
+    name = solver.StatusName(status)
+    if status != cp_model.OPTIMAL:
+        raise BasaltError(f"placement {stage} stage ended {name} after {solver.NumConflicts()} conflicts (limit {limit}); only OPTIMAL is accepted")
+    return solver, name
+
+
+def place(cell, rules, width_conflicts=None, cut_conflicts=None):
+    geometry = Geometry(rules)
+    stacks = cell.stacks
+    count = len(stacks)
+    contacted = contacted_nets(cell)
+    inner = [inner_width(stack, geometry, contacted) for stack in stacks]
+    capacity = rules.cells.free_tracks_over_contacted_column
+    seed, workers = rules.placement.seed, rules.placement.workers
+    width_conflicts = rules.placement.width_conflicts if width_conflicts is None else width_conflicts
+    cut_conflicts = rules.placement.cut_conflicts if cut_conflicts is None else cut_conflicts
+
+    model = cp_model.CpModel()
+    position = [model.NewIntVar(0, count - 1, f"position_{i}") for i in range(count)]
+    flip = [model.NewBoolVar(f"flip_{i}") for i in range(count)]
+    model.AddAllDifferent(position)
+    arcs, next_to, shared = [], {}, {}
+    for i in range(count):
+        first = model.NewBoolVar(f"first_{i}")
+        last = model.NewBoolVar(f"last_{i}")
+        arcs += [(0, i + 1, first), (i + 1, 0, last)]
+        model.Add(position[i] == 0).OnlyEnforceIf(first)
+        model.Add(position[i] == count - 1).OnlyEnforceIf(last)
+    if count == 1:
+        arcs.append((1, 1, model.NewConstant(0)))
+    for i, j in itertools.permutations(range(count), 2):
+        literal = model.NewBoolVar(f"next_{i}_{j}")
+        next_to[i, j] = literal
+        arcs.append((i + 1, j + 1, literal))
+        model.Add(position[j] == position[i] + 1).OnlyEnforceIf(literal)
+        allowed = [(a, b) for a in (0, 1) for b in (0, 1) if can_share(stacks[i], a, stacks[j], b)]
+        if not allowed:
+            continue
+        share = model.NewBoolVar(f"share_{i}_{j}")
+        shared[i, j] = share
+        model.AddImplication(share, literal)
+        for a, b in itertools.product((0, 1), repeat=2):
+            if (a, b) not in allowed:
+                model.AddBoolOr([share.Not(), flip[i] if a == 0 else flip[i].Not(), flip[j] if b == 0 else flip[j].Not()])
+    model.AddCircuit(arcs)
+
+    # identical stacks keep their source order
+    for i, j in itertools.combinations(range(count), 2):
+        if stacks[i].signature() == stacks[j].signature():
+            model.Add(position[i] < position[j])
+
+    # stage one, the width
+    saving = {key: geometry.break_gap - geometry.shared_gap(column_lengths(stacks[key[0]])[-1], column_lengths(stacks[key[1]])[0]) for key in shared}
+    breaks = sum(geometry.break_gap * next_to[key] for key in next_to)
+    width = 2 * (geometry.side + geometry.end) + sum(inner) + breaks - sum(saving[key] * shared[key] for key in shared)
+    model.Minimize(width)
+    solver, first_status = solve(model, width_conflicts, seed, workers, "width")
+    best = solver.ObjectiveValue()
+    first_conflicts = solver.NumConflicts()
+
+    # stage two, the largest column cut at that width
+    model.ClearObjective()
+    model.Add(width <= round(best))
+    nets = sorted(set().union(*(stack.nets() for stack in stacks)))
+    largest = model.NewIntVar(0, len(nets), "largest_cut")
+    model.Add(largest <= capacity)
+    crossing = {}
+    for net in nets:
+        members = [i for i, stack in enumerate(stacks) if net in stack.nets()]
+        if len(members) < 2:
+            continue
+        low = model.NewIntVar(0, count - 1, f"low_{net}")
+        high = model.NewIntVar(0, count - 1, f"high_{net}")
+        model.AddMinEquality(low, [position[i] for i in members])
+        model.AddMaxEquality(high, [position[i] for i in members])
+        for boundary in range(count - 1):
+            before = model.NewBoolVar(f"before_{net}_{boundary}")
+            after = model.NewBoolVar(f"after_{net}_{boundary}")
+            model.Add(low <= boundary).OnlyEnforceIf(before)
+            model.Add(low > boundary).OnlyEnforceIf(before.Not())
+            model.Add(high > boundary).OnlyEnforceIf(after)
+            model.Add(high <= boundary).OnlyEnforceIf(after.Not())
+            cross = model.NewBoolVar(f"cross_{net}_{boundary}")
+            model.AddMultiplicationEquality(cross, [before, after])
+            crossing.setdefault(boundary, []).append(cross)
+    for boundary, literals in crossing.items():
+        model.Add(sum(literals) <= largest)
+    model.Minimize(largest)
+    solver, second_status = solve(model, cut_conflicts, seed, workers, "cut")
+
+    order = sorted(range(count), key=lambda i: solver.Value(position[i]))
+    flips = [bool(solver.Value(one)) for one in flip]
+    shared_at = [bool((key := (a, b)) in shared and solver.Value(shared[key])) for a, b in zip(order, order[1:])]
+    cuts = [sum(solver.Value(one) for one in crossing.get(boundary, [])) for boundary in range(count - 1)]
+    total = round(best)
+    cell_width = -(-total // geometry.site) * geometry.site
+    return Placement(order, flips, shared_at, total, cell_width, cuts,
+                     {"width": first_conflicts, "cut": solver.NumConflicts()},
+                     {"width": first_status, "cut": second_status})

@@ -1,0 +1,2 @@
+.subckt hb_fill1 VDD VSS
+.ends

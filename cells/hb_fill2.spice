@@ -1,0 +1,2 @@
+.subckt hb_fill2 VDD VSS
+.ends

@@ -1,0 +1,2 @@
+.subckt hb_fill4 VDD VSS
+.ends

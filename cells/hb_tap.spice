@@ -1,0 +1,2 @@
+.subckt hb_tap VDD VSS
+.ends
