@@ -83,7 +83,11 @@ def load(name, folder=None, template=None):
         if supply not in circuit.ports:
             raise BasaltError(f"{spice}: {name} has no port {supply}")
     pins = description.get("pins", {})
+    if not isinstance(pins, dict):
+        raise BasaltError(f"{toml}: [pins] must be a table of pins")
     for pin, settings in pins.items():
+        if not isinstance(settings, dict):
+            raise BasaltError(f"{toml}: pin {pin} must be a table such as {{ direction = \"input\" }}")
         if pin not in circuit.ports:
             raise BasaltError(f"{toml}: pin {pin} is not a port of the schematic {spice.name}")
         if settings.get("direction") not in DIRECTIONS:
@@ -152,9 +156,10 @@ def check_size(device, rules, where):
         raise BasaltError(f"{where}: {device.name} has a finger {device.width:g} um wide; the template allows {row.max_finger_width:g} um")
     if device.width < rules.rules.activ_width or device.length < rules.gate.min_length - 1e-9 or device.length > rules.gate.max_length + 1e-9:
         raise BasaltError(f"{where}: {device.name} is {device.width:g} by {device.length:g} um, outside the template's sizes")
-    for value in (device.width, device.length):
-        if abs(value / rules.grid - round(value / rules.grid)) > 1e-6:
-            raise BasaltError(f"{where}: {device.name} has a size off the {rules.grid:g} um grid")
+    # a gate length on twice the grid keeps the gate's centre on the grid
+    for value, step in ((device.width, rules.grid), (device.length, 2 * rules.grid)):
+        if abs(value / step - round(value / step)) > 1e-6:
+            raise BasaltError(f"{where}: {device.name} has a size off the {step:g} um grid")
 
 
 def chain(devices, where, index):

@@ -160,7 +160,10 @@ def devices(drawing, cell, placement, rules):
         chains = {"n": stack.nmos.flipped() if flip else stack.nmos, "p": stack.pmos.flipped() if flip else stack.pmos}
         widths = {"n": nm(stack.nmos.devices[0].width), "p": nm(stack.pmos.devices[0].width)}
         lengths = column_lengths(stack, flip)
-        nets = lambda k: {row: chain.nets[k] for row, chain in chains.items()}
+
+        def nets(k):
+            return {row: chain.nets[k] for row, chain in chains.items()}
+
         if place == 0 or not placement.shared[place - 1]:
             if place > 0:
                 x += geometry.break_gap
@@ -219,6 +222,8 @@ def devices(drawing, cell, placement, rules):
         dx = max(0, min(abs(column.x - centre) for column in columns) - 2 * m1_half)
         dy = 0 if dx >= spacing else 5 * math.ceil(math.sqrt(spacing ** 2 - dx ** 2) / 5)
         for row, net in nets.items():
+            if net not in contacted:
+                continue
             enclosure = nm(r.activ_contact_enclosure)
             if row == "n":
                 low, high = edges["n"] + enclosure, min(edges["n"] + widths["n"] - enclosure, strap_low - dy - endcap)

@@ -33,13 +33,15 @@ class Grid:
 
 
 class Router:
-    """A maze router on the Metal1 and Metal2 tracks, with every step checked against the drawn metal."""
+    """A maze router on the Metal1 and Metal2 tracks, with every step checked against the drawn metal.
+    Metal1 runs horizontally on its tracks, Metal2 both ways."""
 
     def __init__(self, drawing, rules, cell):
         self.drawing = drawing
         self.cell = cell
         self.grid = Grid(drawing, rules)
         self.shapes = [shape for shape in drawing.shapes if shape.layer in ("Metal1", "Metal2", "Via1")]
+        self.reserved = []
 
     def legal(self, layer, box, net):
         for shape in self.shapes:
@@ -49,10 +51,8 @@ class Router:
 
     def node_shape(self, node):
         layer, x, y = node
-        g = self.grid
-        if layer == "Metal1":
-            return [("Metal1", Box(x - g.m1_half, y - g.m1_half, x + g.m1_half, y + g.m1_half))]
-        return [("Metal2", Box(x - g.m2_half, y - g.pad2[1], x + g.m2_half, y + g.pad2[1]))]
+        half = self.grid.m1_half if layer == "Metal1" else self.grid.m2_half
+        return [(layer, Box(x - half, y - half, x + half, y + half))]
 
     def step_shapes(self, a, b):
         g = self.grid
@@ -61,8 +61,13 @@ class Router:
         if a[0] == "Metal1":
             left, right = sorted((a[1], b[1]))
             return [("Metal1", Box(left - g.m1_half, a[2] - g.m1_half, right + g.m1_half, a[2] + g.m1_half))]
-        low, high = sorted((a[2], b[2]))
-        return [("Metal2", Box(a[1] - g.m2_half, low - g.pad2[1], a[1] + g.m2_half, high + g.pad2[1]))]
+
+        # a Metal2 wire runs past its end nodes by the via's endcap, so a via there is enclosed
+        if a[1] == b[1]:
+            low, high = sorted((a[2], b[2]))
+            return [("Metal2", Box(a[1] - g.m2_half, low - g.pad2[1], a[1] + g.m2_half, high + g.pad2[1]))]
+        left, right = sorted((a[1], b[1]))
+        return [("Metal2", Box(left - g.pad2[1], a[2] - g.m2_half, right + g.pad2[1], a[2] + g.m2_half))]
 
     def neighbours(self, node):
         layer, x, y = node
@@ -79,6 +84,10 @@ class Router:
             for other in (k - 1, k + 1):
                 if 0 <= other < len(g.m2_rows):
                     yield ("Metal2", x, g.m2_rows[other]), 2 * abs(g.m2_rows[other] - y)
+            k = g.m2_columns.index(x)
+            for other in (k - 1, k + 1):
+                if 0 <= other < len(g.m2_columns):
+                    yield ("Metal2", g.m2_columns[other], y), 3 * abs(g.m2_columns[other] - x)
             if y in g.m1_tracks:
                 yield ("Metal1", x, y), 600
 
@@ -159,16 +168,22 @@ class Router:
         tree = set().union(*self.access(net))
         targets = set()
         for x, y in itertools.product(g.m2_columns, g.m1_tracks):
-            pads = g.via_shapes(x, y)
-            if all(self.legal(layer, box, net) for layer, box in pads[1:2]) and self.legal("Metal2", pads[2][1], net) \
-                    and not any(shape.layer == "Metal2" and shape.box.left <= x <= shape.box.right for shape in self.shapes):
+            via, pad1, pad2 = g.via_shapes(x, y)
+
+            # in-cell Metal2 is under OBS, the pin's own too, so the block's via keeps clear of all of it
+            if self.legal(*pad1, net) and self.legal(*via, None) and self.legal(*pad2, None):
                 targets.add(("Metal1", x, y))
         path = self.search(net, tree, targets) if targets else None
         if path is None:
             return self.own_metal2(net)
         self.commit(net, path)
         x, y = path[-1][1], path[-1][2]
-        self.shapes.append(Shape("Metal1", g.via_shapes(x, y)[1][1], net))
+        via, pad1, pad2 = g.via_shapes(x, y)
+        self.shapes.append(Shape(*pad1, net))
+
+        # the block's via and its Metal2 pad are kept free, though not drawn
+        self.reserved += [Shape(*via, net), Shape(*pad2, net)]
+        self.shapes += self.reserved[-2:]
         return ("Metal1", x, y)
 
     def own_metal2(self, net):
@@ -178,25 +193,33 @@ class Router:
         return ("Metal2", *vias[0]) if vias else False
 
 
-def route(drawing, cell, rules, attempts=None):
-    """Route every net of more than one terminal, then give each pin its access point. Nets that fail go first in the next attempt."""
-    nets = sorted({shape.net for shape in drawing.on("Metal1") if shape.net and shape.net not in SUPPLIES})
+def route(drawing, cell, rules):
+    """Wire every net and give each pin its access point. A net that fails is taken first in the next attempt,
+    so there are at most as many attempts as nets."""
+    nets = sorted({shape.net for shape in drawing.on("Metal1") if shape.net and shape.net not in SUPPLIES} | set(cell.pins))
     order = sorted(nets, key=lambda net: (-sum(1 for s in drawing.on("Metal1") if s.net == net), net))
-    attempts = attempts or len(order) + 1
-    failed = None
-    for _ in range(attempts):
+    first = []
+    while True:
         router = Router(drawing, rules, cell)
-        failed = next((net for net in order if not router.connect(net)), None)
-        access = {}
-        if failed is None:
-            for pin in cell.pins:
-                spot = router.pin_access(pin)
-                if not spot:
-                    failed = pin
+        access, failed = {}, None
+
+        # nets that failed before are wired and given their pin access ahead of the rest
+        rest = [net for net in order if net not in first]
+        steps = [step for net in first for step in ((net, "connect"), (net, "access"))]
+        steps += [(net, "connect") for net in rest] + [(net, "access") for net in rest]
+        for net, what in steps:
+            if what == "connect" and not router.connect(net):
+                failed = net
+                break
+            if what == "access" and net in cell.pins:
+                access[net] = router.pin_access(net)
+                if not access[net]:
+                    failed = net
                     break
-                access[pin] = spot
         if failed is None:
-            drawing.shapes = [shape for shape in drawing.shapes if shape.layer not in ("Metal1", "Metal2", "Via1")] + router.shapes
+            kept = [shape for shape in router.shapes if not any(shape is other for other in router.reserved)]
+            drawing.shapes = [shape for shape in drawing.shapes if shape.layer not in ("Metal1", "Metal2", "Via1")] + kept
             return access
-        order = [failed] + [net for net in order if net != failed]
-    raise BasaltError(f"{cell.name}: net {failed} cannot be routed on the Metal1 and Metal2 tracks")
+        if failed in first:
+            raise BasaltError(f"{cell.name}: net {failed} cannot be routed on the Metal1 and Metal2 tracks")
+        first.append(failed)

@@ -2,7 +2,7 @@ import dataclasses
 import re
 from pathlib import Path
 
-from .template import BasaltError
+from .template import BasaltError, read_text
 
 MODELS = {"sg13_lv_nmos": "n", "sg13_lv_pmos": "p"}
 SCALE = {"": 1.0, "u": 1.0, "n": 1e-3, "m": 1e3}
@@ -70,7 +70,7 @@ def read(path, name=None):
         raise BasaltError(f"{path} is missing")
     name = name or path.stem
     found, inside = None, False
-    for number, line in logical_lines(path.read_text()):
+    for number, line in logical_lines(read_text(path)):
         where = f"{path}:{number}"
         words = line.split()
         head = words[0].lower()

@@ -34,13 +34,33 @@ def load_toml(path):
     if not path.exists():
         raise BasaltError(f"{path} is missing")
     try:
-        return tomllib.loads(path.read_text())
+        return tomllib.loads(read_text(path))
     except tomllib.TOMLDecodeError as error:
         raise BasaltError(f"{path} is not valid TOML: {error}") from None
 
 
+def read_text(path):
+    try:
+        return Path(path).read_text(encoding="utf-8")
+    except UnicodeDecodeError as error:
+        raise BasaltError(f"{path} is not UTF-8 text: byte {error.object[error.start]:#04x} at offset {error.start}") from None
+
+
+def rule_values(data, path):
+    """The kit rule values of [rules] by key. Each entry is {value, rule}, the value and the rule's name in the kit's manual."""
+    values = {}
+    for key, entry in data.get("rules", {}).items():
+        if not isinstance(entry, dict) or "value" not in entry or "rule" not in entry:
+            raise BasaltError(f"{path}: rules.{key} needs a value and the kit's rule name")
+        values[key] = entry["value"]
+    return values
+
+
 def template(path=None):
-    return Section("template", load_toml(path or ROOT / "tech" / "template.toml"))
+    """The row template; rules.KEY reads as the rule's value, as the drawing uses it."""
+    path = path or ROOT / "tech" / "template.toml"
+    data = load_toml(path)
+    return Section("template", {**data, "rules": rule_values(data, path)})
 
 
 def hardening(path=None):

@@ -1,0 +1,138 @@
+Row template
+============
+
+Every cell of the library is drawn on one row template. Its numbers live once, in
+``tech/template.toml``, which the generator, the LEF writer and the hardening checks read.
+The tables below are written from that file by ``python -m basalt.tables``; this text names
+the items and gives no number of its own. Lengths are in um, and heights are measured from
+the row's bottom edge.
+
+Site
+----
+
+.. include:: tables/template_site.rst
+
+A cell is a whole number of sites wide: the placer's width is rounded up to the next site.
+
+Metal1 and Metal2 tracks
+------------------------
+
+.. include:: tables/template_metal1.rst
+
+.. include:: tables/template_metal2.rst
+
+Metal1 tracks run horizontally from the row's bottom edge, so each row edge lies on a track,
+and the rails take the tracks on the edges. The two blocked tracks are the ones next to
+the rails: a wire on either would lie closer to its rail than ``metal1_space`` (M1.b)
+allows (the derived rows above give both spaces). The router uses the remaining tracks
+between the rails. Metal2 tracks run vertically from the cell's left side; a track on a
+cell side is never used inside a cell.
+
+Rails
+-----
+
+.. include:: tables/template_rails.rst
+
+VSS at the bottom edge and VDD at the top edge are Metal1 across the full cell width,
+labelled, and given in the LEF as pins with ``SHAPE ABUTMENT``. Each rail is contacted to
+its rail bar once every ``bars.contact_pitch``.
+
+Pin access
+----------
+
+As built (``basalt/route.py``, ``Router.pin_access``), every signal pin covers a crossing of
+a Metal2 track inside the cell with a free Metal1 track, with room there for a Via1 enclosed
+by Metal1 and for the via's Metal2 pad, and with no in-cell Metal2 already on that Metal2
+track. The router reaches the crossing from the pin's own Metal1 and draws the via's Metal1
+pad, and that Metal1 is part of the pin. The enclosures are the kit rules ``via1``,
+``metal1_via1_enclosure``, ``metal1_via1_endcap``, ``metal2_via1_enclosure`` and
+``metal2_via1_endcap`` (table `Kit rules`_).
+
+Where other nets' Metal1 boxes a pin in, so that no such crossing can be reached, the pin is
+reached on its own in-cell Metal2. This is the case for hb_inv_x2's output Y: its nMOS and
+pMOS drains lie between the two gate straps of input A and are joined by Metal2. The LEF
+then gives the pin's own in-cell Metal2 as part of the pin, beside its Metal1, and every
+other in-cell Metal2 stays under OBS.
+
+Wells and implants
+------------------
+
+.. include:: tables/template_nwell.rst
+
+.. include:: tables/template_psd.rst
+
+- NWell runs from its bottom edge, below the middle ntap bar, to past the top of the VDD
+  bar, and past both cell sides (NW.e at a row end), so a row end or a gap stays clean.
+- The pSD of the VSS bar and of the middle ptap bar encloses each bar and runs past both
+  cell sides (``bars.psd_past_side``, pSD.c1 at a row end).
+- The pSD of the pMOS region spans the cell width between the middle ntap bar and the VDD
+  bar. It is drawn only in cells with transistors: hb_tap's ntap column crosses that span,
+  and pSD there would break pSD.d1 on its n+ Activ. Fill cells have no pMOS to enclose and
+  draw none either.
+- A tap column's ptap1 part carries its own pSD.
+
+Guard bars
+----------
+
+.. include:: tables/template_bars.rst
+
+Every row cell draws four Activ bars across its full width: a ptap1 bar under VSS and an
+ntap1 bar under VDD, contacted to their rails, and a middle ptap1 bar and a middle ntap1 bar
+between the nMOS and pMOS regions. The middle bars are uncontacted in ordinary cells; they
+reach their rails only through tap columns. Abutted cells join the bars into four
+continuous bars along the row.
+
+Devices, gates and gate contacts
+--------------------------------
+
+.. include:: tables/template_nmos.rst
+
+.. include:: tables/template_pmos.rst
+
+.. include:: tables/template_gate.rst
+
+- nMOS Activ lies within the nMOS region, so its gates keep pSD.j from the VSS bar's pSD;
+  pMOS Activ lies within the pMOS region, so the pMOS-region pSD encloses its gates by
+  pSD.i. The region bounds the finger width.
+- Gates are straight vertical rectangles of GatPoly, never bent and never crossing a guard
+  bar. A column's nMOS gate runs from below nMOS Activ into the nMOS gate-contact band, and
+  its pMOS gate from the pMOS gate-contact band to above pMOS Activ. A gate is widened to
+  ``gate.pad`` only where it holds its contact, which keeps ``poly_contact_to_activ``
+  (Cnt.e) from the Activ.
+- Because no gate crosses the middle bars, the nMOS and pMOS gates of one input are joined
+  by a vertical Metal1 strap from one gate contact to the other, over the middle bars. A
+  column whose two gates carry different nets gets a separate Metal1 stub on each contact.
+
+Tap policy
+----------
+
+.. include:: tables/template_tap.rst
+
+.. include:: tables/template_fill.rst
+
+- hb_tap holds a ptap1 column from the VSS bar to the middle ptap bar and an ntap1 column
+  from the middle ntap bar to the VDD bar, each contacted to its rail. With the bars, the
+  columns close the guard rings: a p+ ring around every nMOS region and an n+ ring around
+  every pMOS region.
+- hb_tap is placed at both ends of every row and inserted every ``tap.pitch``, so no ring is
+  longer between vertical sides than HR.3 allows (Hardening rules, section HR.2 and HR.3).
+- Gaps left by the placer are filled with the fill cells, so the bars are never broken.
+- Wide cells: a cell wider than ``tap.widest_untapped_cell`` does not fit between two taps.
+  Such a cell carries tap columns of its own at both its edges, and inside it no two tap
+  columns are further apart than HR.3's bound. Wide cells are placed first, and hb_tap is
+  then inserted in the row spans that remain. No such cell is built yet.
+
+Cells and placement
+-------------------
+
+.. include:: tables/template_cells.rst
+
+.. include:: tables/template_placement.rst
+
+The placer (``basalt/place.py``) runs CP-SAT in two stages with these settings; each must
+end OPTIMAL within its conflict limit.
+
+Kit rules
+---------
+
+.. include:: tables/template_rules.rst

@@ -1,0 +1,5 @@
+* the micro sign after 0.64 is the single latin-1 byte 0xb5
+.subckt hb_case A Y VDD VSS
+XN0 Y A VSS VSS sg13_lv_nmos w=0.64µ l=0.13u
+XP0 Y A VDD VDD sg13_lv_pmos w=0.84u l=0.13u
+.ends

@@ -1,0 +1,9 @@
+kind = "logic"
+
+[pins]
+A = { direction = "input" }
+Y = { direction = "output", function = "!A" }
+
+[[stack]]
+nmos = ["XN0"]
+pmos = ["XP0"]

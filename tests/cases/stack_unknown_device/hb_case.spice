@@ -1,0 +1,4 @@
+.subckt hb_case A Y VDD VSS
+XN0 Y A VSS VSS sg13_lv_nmos w=0.64u l=0.13u
+XP0 Y A VDD VDD sg13_lv_pmos w=0.84u l=0.13u
+.ends

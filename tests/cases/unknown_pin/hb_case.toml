@@ -1,0 +1,10 @@
+kind = "logic"
+
+[pins]
+A = { direction = "input" }
+B = { direction = "input" }
+Y = { direction = "output", function = "!A" }
+
+[[stack]]
+nmos = ["XN0"]
+pmos = ["XP0"]

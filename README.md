@@ -1,0 +1,54 @@
+# basalt-flop
+
+basalt-flop is an upset-hardened flip-flop library for IHP SG13G2 at 1.2 V. It starts from the static C2MOS flip-flop of "A New Design Technique for Low Power Subthreshold Logic Circuits with Enhanced Robustness Against Process Variations" (section IV) and grows it into DICE and trim flops for a detector front end.
+
+Every cell is generated from source. A hand-written transistor schematic (`cells/NAME.spice`) and a short description (`cells/NAME.toml`) go in. OR-Tools CP-SAT places the transistor stacks, a maze router wires them on the Metal1 and Metal2 tracks, and klayout.db draws the cell in the kit's layers. The LEF, CDL and Verilog views are written from the drawn result. The row template and the hardening rules live in `tech/template.toml` and `tech/hardening.toml`, and `doc/` describes them.
+
+## Cells
+
+| Cell | Pins | Function |
+|---|---|---|
+| hb_inv_x2 | A, Y | Y = !A |
+| hb_tap | VDD, VSS | tap columns that close the guard rings |
+| hb_fill1, hb_fill2, hb_fill4 | VDD, VSS | guard bars and wells only |
+
+The flip-flops, the shift-register blocks and the characterised Liberty come in later releases. `signoff/pending` lists every part that is not built yet.
+
+## Building and testing
+
+On a fresh machine, two commands set up and run everything.
+
+| Command | What it does |
+|---|---|
+| `make` | builds every view of every cell into `build/` |
+| `make test` | builds, runs the pytest suite, and runs `signoff run signoff/hb.toml` whole |
+
+`make views` copies the rebuilt LEF, CDL and Verilog over the committed ones in `lef/`, `cdl/` and `verilog/`. `make docs` regenerates the tables under `doc/tables/` from the toml files.
+
+`.ci/run` is what CI runs. It installs the Debian packages (make, git) and the Python packages of `pyproject.toml` (OR-Tools for CP-SAT, pytest), calls `make test`, prints `signoff/pending` and the time of each step.
+
+## Tools
+
+The project needs these tools on the machine.
+
+| Tool | Use |
+|---|---|
+| Python 3.11 with klayout.db | the generator. klayout.db is part of the image's `python3`; `.ci/run` checks that it imports and installs it from PyPI only where it is missing |
+| OR-Tools 9.15 | CP-SAT placement, installed from PyPI |
+| `signoff` | the project's sign-off: kit DRC, abutment, LVS, extraction, LEF, originality, logic, Liberty and the specification rows |
+| Magic, netgen, KLayout, ngspice | run by `signoff` |
+| the IHP SG13G2 PDK | under `$PDK_ROOT/ihp-sg13g2`; every run sets `PDK=ihp-sg13g2` |
+
+Only a last line of `SIGNOFF PASS` from `signoff run signoff/hb.toml` is signed off. A run that ends in `SIGNOFF OPEN` has failed only items that stand in `signoff/pending`, and no release is cut while that list holds a row.
+
+## Layout of the repository
+
+| Path | Content |
+|---|---|
+| basalt/ | the Python package: generate, place, route, layout, views, tables |
+| cells/ | schematics and cell descriptions |
+| tech/ | template.toml, hardening.toml |
+| lef/, cdl/, verilog/ | committed views, each written by `python -m basalt.generate` |
+| signoff/ | hb.toml, the locked hb.limits.toml, pending |
+| doc/ | template, hardening rules, design review |
+| tests/ | pytest suite, tests/cases (own inputs), tests/fixtures (files from elsewhere), tests/faults (patches) |
