@@ -57,8 +57,6 @@ class Drawing:
     height: int
     shapes: list = dataclasses.field(default_factory=list)
     labels: list = dataclasses.field(default_factory=list)  # (layer, text, x, y)
-    columns: list = dataclasses.field(default_factory=list)
-    diffusions: list = dataclasses.field(default_factory=list)  # (row, x, net)
     access: dict = dataclasses.field(default_factory=dict)  # pin: (layer, x, y)
 
     def add(self, layer, box, net=None):
@@ -194,7 +192,6 @@ def devices(drawing, cell, placement, rules):
             left = right - gap
     if x + geometry.end + geometry.side > placement.cell_width:
         raise BasaltError(f"{cell.name}: the drawn columns need {x + geometry.end + geometry.side} nm, more than the {placement.cell_width} nm placed")
-    drawing.columns = columns
 
     low, high = rules.psd.nm("pmos")
     drawing.add("pSD", Box(0, low, drawing.width, high))
@@ -241,5 +238,3 @@ def devices(drawing, cell, placement, rules):
             bottom = nm(rules.rails.vss_y) if net == "VSS" and row == "n" else centres[0] - half - endcap
             top = nm(rules.rails.vdd_y) if net == "VDD" and row == "p" else centres[-1] + half + endcap
             drawing.add("Metal1", Box(centre - m1_half, bottom, centre + m1_half, top), net)
-            drawing.diffusions.append((row, centre, net))
-    return columns

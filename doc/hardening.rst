@@ -20,13 +20,13 @@ HR.1 node-pair spacing
 ----------------------
 
 The sensitive pairs of a DICE latch are the two pairs of its nodes that store the same
-value; each cell lists them under ``sensitive_pairs`` in ``cells/NAME.toml``.
+value. Each cell lists them under ``sensitive_pairs`` in ``cells/NAME.toml``.
 
 A node's drain diffusion is defined in the terms table above. Its first part is every
 source or drain Activ on the node's net after extraction. Its second part is every stack
 diffusion joined to the node through a clock device that is on while the latch holds (the
 second review's case 2). In the usual C2MOS order the clock device sits next to the output
-and is on in hold; when the data device is off, the diffusion between the data device and
+and is on in hold. When the data device is off, the diffusion between the data device and
 the clock device is charged and joined to the node, yet it is a net of its own after
 extraction. Without the second part, two such stacks facing each other could bring these
 inner diffusions closer than HR.1 while the nodes' own drains keep it. The placer's hard
@@ -39,7 +39,7 @@ specification row ``dice_spacing`` at HR.1's value). The ``spacing_dice`` bench 
 ``$SIGNOFF_NETLIST`` for the node names and requires every sensitive node of the extracted
 netlist in its own trace. The measured spacing must agree with the placer's predicted
 spacing for every pair to within one manufacturing grid. The disagreement is a figure of its
-own, ``spacing_dice.model_error_nm``, held by the specification row ``spacing_model``; the
+own, ``spacing_dice.model_error_nm``, held by the specification row ``spacing_model``. The
 generator never aborts on it, so a layout that disagrees with its model is built, measured
 and failed by signoff.
 
@@ -52,7 +52,7 @@ bar and tap column is at least HR.2 wide in Activ. On every routed block it chec
 rings are closed around every nMOS and pMOS Activ and that no ring is longer than HR.3
 between vertical sides. The ``rings`` bench runs the deck on the routed showcase block
 hb_showcase, reads ``$SIGNOFF_NETLIST`` and requires as many enclosed MOS Activ regions as
-the netlist has transistors; its figure ``rings.ring_violations`` is held by the
+the netlist has transistors. Its figure ``rings.ring_violations`` is held by the
 specification row ``rings``.
 
 The tap policy that keeps HR.3, with the tap pitch and the rule for cells too wide to fit

@@ -3,8 +3,8 @@ Row template
 
 Every cell of the library is drawn on one row template. Its numbers live once, in
 ``tech/template.toml``, which the generator, the LEF writer and the hardening checks read.
-The tables below are written from that file by ``python -m basalt.tables``; this text names
-the items and gives no number of its own. Lengths are in um, and heights are measured from
+The tables below are written from that file by ``python -m basalt.tables``, and this text
+names the items without giving a number of its own. Lengths are in um, and heights are measured from
 the row's bottom edge.
 
 Site
@@ -12,7 +12,7 @@ Site
 
 .. include:: tables/template_site.rst
 
-A cell is a whole number of sites wide: the placer's width is rounded up to the next site.
+A cell is a whole number of sites wide. The placer's width is rounded up to the next site.
 
 Metal1 and Metal2 tracks
 ------------------------
@@ -23,9 +23,9 @@ Metal1 and Metal2 tracks
 
 Metal1 tracks run horizontally from the row's bottom edge, so each row edge lies on a track,
 and the rails take the tracks on the edges. The two blocked tracks are the ones next to
-the rails: a wire on either would lie closer to its rail than ``metal1_space`` (M1.b)
-allows (the derived rows above give both spaces). The router uses the remaining tracks
-between the rails. Metal2 tracks run vertically from the cell's left side; a track on a
+the rails. A wire on either would lie closer to its rail than ``metal1_space`` (M1.b)
+allows, as the derived rows above show. The router uses the remaining tracks
+between the rails. Metal2 tracks run vertically from the cell's left side, and a track on a
 cell side is never used inside a cell.
 
 Rails
@@ -49,7 +49,7 @@ pad, and that Metal1 is part of the pin. The enclosures are the kit rules ``via1
 ``metal2_via1_endcap`` (table `Kit rules`_).
 
 Where other nets' Metal1 boxes a pin in, so that no such crossing can be reached, the pin is
-reached on its own in-cell Metal2. This is the case for hb_inv_x2's output Y: its nMOS and
+reached on its own in-cell Metal2. This is the case for hb_inv_x2's output Y, whose nMOS and
 pMOS drains lie between the two gate straps of input A and are joined by Metal2. The LEF
 then gives the pin's own in-cell Metal2 as part of the pin, beside its Metal1, and every
 other in-cell Metal2 stays under OBS.
@@ -66,7 +66,7 @@ Wells and implants
 - The pSD of the VSS bar and of the middle ptap bar encloses each bar and runs past both
   cell sides (``bars.psd_past_side``, pSD.c1 at a row end).
 - The pSD of the pMOS region spans the cell width between the middle ntap bar and the VDD
-  bar. It is drawn only in cells with transistors: hb_tap's ntap column crosses that span,
+  bar. It is drawn only in cells with transistors, because hb_tap's ntap column crosses that span
   and pSD there would break pSD.d1 on its n+ Activ. Fill cells have no pMOS to enclose and
   draw none either.
 - A tap column's ptap1 part carries its own pSD.
@@ -76,9 +76,9 @@ Guard bars
 
 .. include:: tables/template_bars.rst
 
-Every row cell draws four Activ bars across its full width: a ptap1 bar under VSS and an
+Every row cell draws four Activ bars across its full width. They are a ptap1 bar under VSS and an
 ntap1 bar under VDD, contacted to their rails, and a middle ptap1 bar and a middle ntap1 bar
-between the nMOS and pMOS regions. The middle bars are uncontacted in ordinary cells; they
+between the nMOS and pMOS regions. The middle bars are uncontacted in ordinary cells, and they
 reach their rails only through tap columns. Abutted cells join the bars into four
 continuous bars along the row.
 
@@ -91,7 +91,7 @@ Devices, gates and gate contacts
 
 .. include:: tables/template_gate.rst
 
-- nMOS Activ lies within the nMOS region, so its gates keep pSD.j from the VSS bar's pSD;
+- nMOS Activ lies within the nMOS region, so its gates keep pSD.j from the VSS bar's pSD, and
   pMOS Activ lies within the pMOS region, so the pMOS-region pSD encloses its gates by
   pSD.i. The region bounds the finger width.
 - Gates are straight vertical rectangles of GatPoly, never bent and never crossing a guard
@@ -112,12 +112,12 @@ Tap policy
 
 - hb_tap holds a ptap1 column from the VSS bar to the middle ptap bar and an ntap1 column
   from the middle ntap bar to the VDD bar, each contacted to its rail. With the bars, the
-  columns close the guard rings: a p+ ring around every nMOS region and an n+ ring around
+  columns close the guard rings, a p+ ring around every nMOS region and an n+ ring around
   every pMOS region.
 - hb_tap is placed at both ends of every row and inserted every ``tap.pitch``, so no ring is
   longer between vertical sides than HR.3 allows (Hardening rules, section HR.2 and HR.3).
 - Gaps left by the placer are filled with the fill cells, so the bars are never broken.
-- Wide cells: a cell wider than ``tap.widest_untapped_cell`` does not fit between two taps.
+- A cell wider than ``tap.widest_untapped_cell`` does not fit between two taps.
   Such a cell carries tap columns of its own at both its edges, and inside it no two tap
   columns are further apart than HR.3's bound. Wide cells are placed first, and hb_tap is
   then inserted in the row spans that remain. No such cell is built yet.
@@ -129,8 +129,9 @@ Cells and placement
 
 .. include:: tables/template_placement.rst
 
-The placer (``basalt/place.py``) runs CP-SAT in two stages with these settings; each must
-end OPTIMAL within its conflict limit.
+The placer (``basalt/place.py``) runs CP-SAT in two stages with these settings. Each must
+end OPTIMAL within its conflict limit, and any other status stops the build with the
+solver's status in the message.
 
 Kit rules
 ---------

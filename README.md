@@ -23,7 +23,7 @@ On a fresh machine, two commands set up and run everything.
 | `make` | builds every view of every cell into `build/` |
 | `make test` | builds, runs the pytest suite, and runs `signoff run signoff/hb.toml` whole |
 
-`make views` copies the rebuilt LEF, CDL and Verilog over the committed ones in `lef/`, `cdl/` and `verilog/`. `make docs` regenerates the tables under `doc/tables/` from the toml files.
+`make` also writes the reference tables of the row template and the hardening rules into `build/doc/tables/`. `make views` copies the rebuilt LEF, CDL and Verilog over the committed ones in `lef/`, `cdl/` and `verilog/`, and `make docs` copies the rebuilt tables into `doc/tables/`. The `rebuilt` check of signoff compares every committed view and table with the one just built, so a change to a source that is not followed by `make views docs` fails sign-off.
 
 `.ci/run` is what CI runs. It installs the Debian packages (make, git) and the Python packages of `pyproject.toml` (OR-Tools for CP-SAT, pytest), calls `make test`, prints `signoff/pending` and the time of each step.
 
