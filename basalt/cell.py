@@ -73,7 +73,7 @@ def load(name, folder=None, template=None):
     spice, toml = source_paths(name, folder)
     circuit = schematic.read(spice, name)
     description = load_toml(toml)
-    unknown = set(description) - {"kind", "sites", "pins", "stack", "storage", "sensitive_pairs"}
+    unknown = set(description) - {"kind", "sites", "pins", "stack", "storage", "sensitive_pairs", "ff"}
     if unknown:
         raise BasaltError(f"{toml}: unknown keys {', '.join(sorted(unknown))}")
     kind = description.get("kind")
@@ -95,6 +95,13 @@ def load(name, folder=None, template=None):
     for port in circuit.ports:
         if port not in pins and port not in SUPPLIES:
             raise BasaltError(f"{toml}: the schematic's port {port} has no pin entry")
+    flop = description.get("ff")
+    if flop is not None:
+        if not isinstance(flop, dict) or set(flop) != {"state", "next_state", "clocked_on"}:
+            raise BasaltError(f"{toml}: [ff] needs state, next_state and clocked_on")
+        for key in ("next_state", "clocked_on"):
+            if flop[key] not in pins or pins[flop[key]]["direction"] != "input":
+                raise BasaltError(f"{toml}: [ff] {key} {flop[key]} is not an input pin")
     storage = description.get("storage", [])
     for node in storage:
         if node not in circuit.nets():

@@ -149,6 +149,11 @@ def devices(drawing, cell, placement, rules):
     p_contact_y = nm(rules.pmos.gate_contact_band[1] - r.poly_contact_to_activ) - half
     strap_low, strap_high = n_contact_y - half - endcap, p_contact_y + half + endcap
 
+    # a gate stub reaches the nearest Metal1 track towards the middle bars, so the router can take it
+    pitch, offset = nm(rules.metal1.pitch), nm(rules.metal1.offset)
+    n_stub_top = max(n_contact_y + half + endcap, offset + pitch * -(-(n_contact_y - offset) // pitch) + m1_half)
+    p_stub_bottom = min(p_contact_y - half - endcap, offset + pitch * ((p_contact_y - offset) // pitch) - m1_half)
+
     # columns left to right
     x = snap((placement.cell_width - placement.width) // 2) + geometry.side + geometry.end
     columns, diffusions = [], []  # diffusions: (x, {row: net}, {row: width})
@@ -209,8 +214,8 @@ def devices(drawing, cell, placement, rules):
         if column.gate_n == column.gate_p:
             drawing.add("Metal1", Box(column.x - m1_half, strap_low, column.x + m1_half, strap_high), column.gate_n)
         else:
-            drawing.add("Metal1", Box(column.x - m1_half, strap_low, column.x + m1_half, n_contact_y + half + endcap), column.gate_n)
-            drawing.add("Metal1", Box(column.x - m1_half, p_contact_y - half - endcap, column.x + m1_half, strap_high), column.gate_p)
+            drawing.add("Metal1", Box(column.x - m1_half, strap_low, column.x + m1_half, n_stub_top), column.gate_n)
+            drawing.add("Metal1", Box(column.x - m1_half, p_stub_bottom, column.x + m1_half, strap_high), column.gate_p)
 
     # diffusion contacts, kept clear of the neighbouring gate straps
     spacing = nm(r.metal1_space)

@@ -114,6 +114,9 @@ def verilog(cell, command):
     lines = [generated("//", command).rstrip(), "`timescale 1ns/1ps", "", f"module {cell.name} ({', '.join(ports)});"]
     for port in ports:
         lines.append(f"  {cell.pins[port]['direction']} {port};")
+    flop = cell.description.get("ff")
+    if flop:
+        lines += [f"  reg {flop['state']};", f"  always @(posedge {flop['clocked_on']}) {flop['state']} <= {verilog_expression(flop['next_state'])};"]
     for port in ports:
         function = cell.pins[port].get("function")
         if function:

@@ -42,8 +42,10 @@ First review
        and no rate row had a value.
      - high
      - The capture edge is edge 1; Q7 is 0, 1, 0 after edges 7, 8, 9.
-     - Not yet: the rate benches of the shift-register blocks, with a test that the
-       criterion passes an ideal 8-stage chain and fails 7 and 9 stages.
+     - Built: the criterion in ``basalt/rate.py``, with ``tests/test_rate.py`` passing an
+       ideal 8-stage chain and failing 7 and 9 stages, used on the schematic chain of
+       hb_dff_c2mos_x1 (Device study, section Chain of eight). Not yet: the rate benches of
+       the shift-register blocks.
    * - 4
      - The spacing fault moved a pair in the drawing only, and the plan aborted the build
        when model and drawing disagreed, so the fault could never be caught by a spec row.
@@ -96,14 +98,16 @@ First review
        count of rounds run in parallel; ``minutes`` on the rate benches; searches bounded by
        count; the budget in core-minutes with a 2-core column.
      - Built: the CI log prints the time of each step (``.ci/run`` and the ``test`` target
-       of the Makefile). Not yet: the rate benches' search.
+       of the Makefile). The k-section search with a fixed count of rounds in ``basalt/rate.py``,
+       with ``tests/test_rate.py`` for the bracket ends. Not yet: the rate benches that use it.
    * - 11
      - With the kit's ``.spiceinit`` ngspice starts two threads a run, and a full worker pool
        ran several times slower.
      - medium
      - ``set num_threads=1`` in every run folder's ``.spiceinit`` and in ``[spice] init``.
-     - Built: ``set num_threads=1`` in ``[spice] init`` of ``signoff/hb.toml``. Not yet: a
-       test that reads the thread count of one run, with the characteriser.
+     - Built: ``set num_threads=1`` in ``[spice] init`` of ``signoff/hb.toml`` and in the
+       ``.spiceinit`` of every run folder of the project's benches (``basalt/ngspice.py``).
+       Not yet: a test that reads the thread count of one run, with the characteriser.
    * - 12
      - The trim flop did not fit between taps, since a cell that wide was to carry its own
        tap column while the taps stood closer than the cell.

@@ -2,6 +2,7 @@ import os
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import klayout.db as db
@@ -13,7 +14,7 @@ from basalt.template import BasaltError, nm, template
 
 REPO = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
-LIBRARY = sorted(path.stem for path in (REPO / "cells").glob("*.toml"))
+LIBRARY = sorted(tomllib.loads((REPO / "signoff" / "hb.toml").read_text())["library"]["cells"])
 VIEWS = ("lef/*.lef", "cdl/*.cdl", "verilog/*.v")
 COMMITTED = sorted(path.relative_to(REPO).as_posix() for pattern in VIEWS for path in REPO.glob(pattern))
 

@@ -11,7 +11,8 @@ COMMITTED = ROOT / "doc" / "tables"
 
 def test_committed_tables_equal_a_fresh_run(tmp_path):
     names = tables.write(tmp_path)
-    assert sorted(path.stem for path in COMMITTED.glob("*.rst")) == names
+    committed = sorted(path.stem for path in COMMITTED.glob("*.rst") if path.stem.startswith("template_") or path.stem == "hardening")
+    assert committed == names
     for name in names:
         assert (tmp_path / f"{name}.rst").read_text() == (COMMITTED / f"{name}.rst").read_text(), name
 

@@ -1,0 +1,490 @@
+Device study
+============
+
+"A New Design Technique for Low Power Subthreshold Logic Circuits with Enhanced Robustness
+Against Process Variations" (section II) advises a gate length well above the minimum. In the
+paper's process the threshold falls as L grows, so at a 0.2 V supply a longer device of the
+same W/L carries more current. This study tests that advice for the kit's sg13_lv_nmos and
+sg13_lv_pmos at the library's 1.2 V supply and at the four corners of
+``signoff/hb.limits.toml``, before any size of the library is fixed.
+
+The threshold of both devices does fall with L in this kit, and at 0.2 V the advice holds
+for the nMOS and weakly for the pMOS. At 1.2 V it does not. The intrinsic delay is best at
+the minimum length at every corner, and so is the on current per width with one small
+exception, so the flops use L = 0.13 um.
+
+Gate length of the flops
+------------------------
+
+The clocked inverters I1 and I2, the clocked feedback inverters and the clock inverters all
+use L = 0.13 um, the kit's minimum.
+
+- The on current per width falls with L for both devices at every corner but one. Between
+  0.13 um and 1.0 um at the typical corner it falls from 398 to 138 uA/um for the nMOS and
+  from 211 to 30 uA/um for the pMOS. The exception is the nMOS at slow_1p08V_m40C, whose
+  current rises 4 % to a peak at L = 0.18 um while its gate capacitance per width rises 31 %.
+- The intrinsic delay is lowest at L = 0.13 um for both devices at every corner. At the
+  typical corner it is 6.0 ps for the nMOS and 9.3 ps for the pMOS at 0.13 um, and more than
+  100 ps for both at 1.0 um.
+- At a fixed W/L of 7, the paper's comparison, a longer nMOS does carry up to 4.5 times more
+  on current, but its gate capacitance grows about 50 times. The pMOS on current stays within
+  0.88 and 1.27 times its value at 0.13 um.
+- The nMOS off current is lowest at the minimum length, because its threshold is highest
+  there. The pMOS off current is highest there, at most 390 pA/um at slow_1p08V_125C, which
+  is under 4 nA for 10 um of pMOS width.
+
+The clocked feedback inverters are off while their node is written (static C2MOS, section III
+of the paper), so no drive ratio asks for a weak long device there. A longer L would only add
+gate capacitance to the clock lines and to the nodes that drive the feedback inverters.
+
+Sizing figures
+~~~~~~~~~~~~~~
+
+The flop sizing uses the on current and gate capacitance per width at the chosen length. The
+gate capacitance per width is Cgg/W, the per-area figure times L. The pMOS carries a little
+over half the nMOS current per width at every corner, so a pMOS needs 1.8 to 1.9 times the
+nMOS width for equal drive.
+
+.. include:: tables/device_study_sizing.rst
+
+Bench
+-----
+
+``make study`` runs the whole study, and ``make`` and CI run it with every build. The
+``rebuilt`` check of signoff compares each committed table with the one just built.
+``make study-plot`` draws the two plots, which need matplotlib.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Command
+     - What it does
+   * - ``python3 benches/device_study.py --out build/device_study --tables build/doc/tables``
+     - runs every corner, device, sweep and length, writes ``build/device_study/results.csv``
+       and the tables ``device_study_*.rst``, which ``make docs`` copies into ``doc/tables``
+   * - ``python3 benches/plot_device_study.py``
+     - reads ``build/device_study/results.csv`` and writes ``doc/device_study_threshold.png``
+       and ``doc/device_study_drive.png``
+   * - ``python3 -m pytest -s tests/test_device_study.py``
+     - runs the comparisons and the failure cases below, and prints each compared pair
+
+The driver takes its corners (name, process, VDD, temperature) from
+``signoff/hb.limits.toml`` and its finger widths from ``tech/template.toml``. Each run has its
+own folder, such as ``build/device_study/typ_1p20V_25C/nmos_length_l0p13``, which holds a
+copy of the deck, a ``corner.inc`` and a ``.spiceinit``. ``corner.inc`` holds the ``.lib`` line of
+``$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib`` at section
+``mos_PROCESS``, the ``.temp`` line, and the ``.param`` and ``.csparam`` lines of vdd, length,
+width and polarity. ``.spiceinit`` is the kit's own with ``set num_threads=1`` added, because
+ngspice otherwise starts two threads a run. Each run is one ``ngspice -b`` with
+``PDK=ihp-sg13g2``, and its output is kept as ``ngspice.log`` in the folder.
+
+A pool of workers no larger than the core count runs the folders, one run a worker. The full
+study makes 240 runs, 4 corners by 2 devices by 2 sweeps by 15 lengths. It takes about a
+minute of processor time, or 12 s on 8 cores. Each run has a hang guard of 600 s, and a run
+that reaches it fails. The same inputs give byte-identical results and tables.
+
+.. list-table:: Options of benches/device_study.py
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Option
+     - Meaning
+   * - ``--out DIR``
+     - run folders and ``results.csv``, default ``build/device_study``
+   * - ``--corners NAME ...``
+     - corners of ``signoff/hb.limits.toml`` to run, default all
+   * - ``--models DIR``
+     - folder of ``cornerMOSlv.lib``, default ``$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models``
+   * - ``--jobs N``
+     - workers, default and upper bound the core count
+   * - ``--tables DIR``
+     - also write the rst tables there
+   * - ``--lengths UM ...``
+     - lengths to run, default the 15 of the study
+   * - ``--decks DIR``
+     - folder of ``nmos.cir`` and ``pmos.cir``, default ``benches/device_study``
+   * - ``--limits FILE``
+     - corner table, default ``signoff/hb.limits.toml``
+
+Decks
+~~~~~
+
+``benches/device_study/nmos.cir`` and ``pmos.cir`` differ only in the device. The device is
+``xm d g 0 b`` with source and body at 0. The pMOS is biased with negative gate and drain.
+Every bias below is given as a magnitude, and the deck applies it with the sign of the
+device. The control section prints
+each figure as one ``name = value`` line, and the driver reads nothing else.
+
+Figures
+~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 64
+
+   * - Figure
+     - Unit
+     - Definition
+   * - ``vth_cc_v``
+     - V
+     - gate voltage at which the drain current is 100 nA times W/L, with the drain at 0.05 V.
+       The gate is swept in 2 mV steps and the crossing is interpolated.
+   * - ``vth_gm_v``
+     - V
+     - gate voltage at the peak of gm, less ID/gm there, less half the drain voltage, from the
+       same sweep. A peak within 10 mV of the end of the sweep gives no value.
+   * - ``ion_ua_per_um``
+     - uA/um
+     - drain current over W with gate and drain at VDD
+   * - ``ioff_pa_per_um``
+     - pA/um
+     - drain current over W with the gate at 0 and the drain at VDD
+   * - ``ilow_na_per_um``
+     - nA/um
+     - drain current over W with gate and drain at 0.2 V, the paper's supply
+   * - ``cgg_ff_per_um2``
+     - fF/um2
+     - gate capacitance over W L with the gate at VDD and the drain at 0, from the imaginary
+       part of the gate current of a 100 kHz AC analysis
+   * - ``delay_ps``
+     - ps
+     - intrinsic delay Cgg VDD / Ion, computed by the driver from the figures above
+
+Thresholds are signed, so the pMOS values are negative. Currents and capacitances are
+magnitudes.
+
+Sweeps
+~~~~~~
+
+Both sweeps run the 15 lengths 0.13, 0.14, 0.16, 0.18, 0.20, 0.25, 0.30, 0.35, 0.40, 0.50,
+0.60, 0.70, 0.80, 0.90 and 1.00 um, all on the generator's 0.01 um grid.
+
+- The length sweep keeps W at the template's widest finger, 0.92 um for the nMOS and 1.20 um
+  for the pMOS.
+- The ratio sweep keeps W/L at 7, the paper's comparison. Seven is the largest whole ratio at
+  which the shortest device, 0.91 um wide, still fits the narrower nMOS finger. At L = 1.0 um
+  the device is 7 um wide, inside the model's valid range up to 10 um, and every width lies
+  on the 0.01 um grid.
+
+Results
+-------
+
+Threshold
+~~~~~~~~~
+
+.. figure:: device_study_threshold.png
+
+   Magnitude of both thresholds against L in the length sweep, made by
+   ``python3 benches/plot_device_study.py`` from the results of ``make study``.
+
+Both thresholds fall as L grows, steeply below 0.3 um and slowly above 0.6 um, as in Fig. 1
+of the paper. This is the reverse short-channel effect of the pocket implants that the model
+cards describe (``npck``, ``lpck``). It is larger for the nMOS, whose constant-current
+threshold halves between 0.13 and 1.0 um at the typical corner. For the pMOS it falls by
+about a fifth.
+
+.. include:: tables/device_study_length_nmos_vth_cc.rst
+
+.. include:: tables/device_study_length_pmos_vth_cc.rst
+
+.. include:: tables/device_study_length_nmos_vth_gm.rst
+
+.. include:: tables/device_study_length_pmos_vth_gm.rst
+
+On current and delay
+~~~~~~~~~~~~~~~~~~~~
+
+.. figure:: device_study_drive.png
+
+   On current per width in the length sweep (left), current at W/L = 7 over its value at
+   L = 0.13 um at the typical corner (middle), and intrinsic delay (right), made by
+   ``python3 benches/plot_device_study.py`` from the results of ``make study``.
+
+.. include:: tables/device_study_length_nmos_ion.rst
+
+.. include:: tables/device_study_length_pmos_ion.rst
+
+.. include:: tables/device_study_length_nmos_delay.rst
+
+.. include:: tables/device_study_length_pmos_delay.rst
+
+Off current
+~~~~~~~~~~~
+
+The nMOS off current grows with L as its threshold falls, by a factor of about 5 to 20
+depending on the corner. The pMOS off current falls with L.
+
+.. include:: tables/device_study_length_nmos_ioff.rst
+
+.. include:: tables/device_study_length_pmos_ioff.rst
+
+Gate capacitance
+~~~~~~~~~~~~~~~~
+
+The gate capacitance per area falls slowly with L for the nMOS, as the fixed overlap and
+fringe capacitance weighs less in a longer gate. The pMOS value changes little.
+
+.. include:: tables/device_study_length_nmos_cgg.rst
+
+.. include:: tables/device_study_length_pmos_cgg.rst
+
+Fixed W/L
+~~~~~~~~~
+
+These tables give the whole device current at W/L = 7, at the library's supply and at the
+paper's 0.2 V. At 0.2 V a longer nMOS carries far more current, by a factor of about 600 at
+the typical corner, which is the paper's finding. The pMOS gains a factor of 1.2 to 9 at
+L = 1.0 um. With the gate at VDD the device is far above threshold, the threshold no longer
+sets the current, and the gain is at most 4.5 for the nMOS and 1.3 for the pMOS.
+
+.. include:: tables/device_study_ratio_nmos_ion.rst
+
+.. include:: tables/device_study_ratio_pmos_ion.rst
+
+.. include:: tables/device_study_ratio_nmos_ilow.rst
+
+.. include:: tables/device_study_ratio_pmos_ilow.rst
+
+Comparisons
+-----------
+
+One figure of each kind is compared with a second value at the typical corner, L = 0.13 um
+and the widest finger, for the nMOS and, to catch a swapped sign, for the pMOS. The values
+below are printed by ``python3 -m pytest -s tests/test_device_study.py``, and the tolerance
+is the one the test asserts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 8 12 12 40 14
+
+   * - Figure
+     - Device
+     - Study
+     - Second
+     - Second value
+     - Tolerance
+   * - ``vth_cc_v``
+     - nMOS
+     - 0.4542
+     - 0.4588
+     - the model's own threshold, PSP ``vth`` of the device at the same bias
+     - 10 %
+   * - ``vth_cc_v``
+     - pMOS
+     - -0.4499
+     - -0.4357
+     - the same, with the sign of the device
+     - 10 %
+   * - ``vth_gm_v``
+     - nMOS
+     - 0.5490
+     - 0.4588
+     - the model's own threshold
+     - 25 %
+   * - ``vth_gm_v``
+     - pMOS
+     - -0.4686
+     - -0.4357
+     - the model's own threshold
+     - 25 %
+   * - both thresholds
+     - both
+     - as above
+     - equal
+     - the test's own extraction in Python from a second run's ID-VG curve
+     - 2 mV and 5 mV
+   * - ``ion_ua_per_um``
+     - nMOS
+     - 398.5
+     - 382.5
+     - two devices of half width in parallel
+     - 10 %
+   * - ``ion_ua_per_um``
+     - pMOS
+     - 211.1
+     - 212.4
+     - the same
+     - 10 %
+   * - ``ion_ua_per_um``
+     - both
+     - as above
+     - 398.5, 211.1
+     - one device with gate and drain joined, current read at its supply
+     - 1 %
+   * - ``ioff_pa_per_um``
+     - nMOS
+     - 23.32
+     - 23.09
+     - discharge of a precharged 100 fF capacitor on the drain, C dV/dt over the first 0.5 %
+       of VDD
+     - 10 %
+   * - ``ioff_pa_per_um``
+     - pMOS
+     - 40.56
+     - 40.11
+     - the same
+     - 10 %
+   * - ``cgg_ff_per_um2``
+     - nMOS
+     - 15.41
+     - 15.43
+     - charge into the gate over a 20 mV step around VDD in a transient
+     - 5 %
+   * - ``cgg_ff_per_um2``
+     - pMOS
+     - 12.65
+     - 12.65
+     - the same
+     - 5 %
+   * - ``cgg_ff_per_um2``
+     - nMOS
+     - 15.41
+     - 15.41
+     - oxide capacitance by hand, 3.9 times the vacuum permittivity over ``toxo`` = 2.2404 nm
+     - 20 %
+
+The maximum-gm threshold of the short nMOS lies 90 mV above the model's own value, because
+its gm peak is broad and lies at a gate voltage of 0.89 V. The test therefore holds it to
+25 % of the model's value and to 5 mV of its own extraction. PSP gives the pMOS threshold as a
+magnitude, and the test compares it with the sign of the device.
+
+The oxide thickness ``toxo`` and the permittivity ``epsroxo`` = 3.9 come from the model card
+sg13g2_lv_nmos_psp in ``sg13g2_moslv_parm.lib`` under
+``$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models``, with the factor 1 that section ``mos_tt``
+of ``cornerMOSlv.lib`` applies. The close match at 0.13 um is partly chance. At L = 1.0 um,
+where overlap and fringe weigh least, the study gives 13.09 fF/um2, 15 % below the oxide value,
+and the overlap and fringe capacitance of the short gate adds about as much back. For the pMOS
+the same estimate is 17.5 fF/um2 from ``toxo`` = 1.9704 nm. The study's value lies 28 % below
+it, and the test does not compare it.
+
+No hand estimate of the on current is made, because a short-channel estimate needs the
+fitted saturation parameters of the model card. The two circuits above are its comparison.
+
+Failures
+--------
+
+The driver stops with a message on standard error and a non-zero exit in each of these cases,
+and does not write ``results.csv``. Each case but the last has a test in
+``tests/test_device_study.py``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 40 25
+
+   * - Case
+     - Message
+     - Test
+   * - ``cornerMOSlv.lib`` or ``psp103.osdi`` missing, checked before any run
+     - ``the model file PATH is missing``
+     - ``test_missing_model_file``
+   * - the kit's ``.spiceinit`` missing
+     - ``the kit's PATH is missing``
+     - none
+   * - a model file that ngspice cannot find while it runs
+     - ``RUN: ngspice could not read a model file: LINE``
+     - ``test_model_file_missing_behind_the_corner_library``
+   * - a corner name not in the corner table, such as nokit
+     - ``corner nokit is not in the specification's corner table signoff/hb.limits.toml (...)``
+     - ``test_corner_not_in_the_table``
+   * - a process with no ``mos_PROCESS`` section in ``cornerMOSlv.lib``
+     - ``corner NAME: process nokit has no section mos_nokit in ...``
+     - ``test_process_the_kit_lacks``
+   * - a length off the 0.01 um grid or outside 0.13 to 1.0 um
+     - ``length L um is not a multiple of 0.01 um from 0.13 to 1.0 um``
+     - ``test_length_off_the_grid``
+   * - a run that prints no value for a figure
+     - ``RUN: ngspice gave no value for FIGURE``
+     - ``test_run_without_a_value``
+   * - a failed measurement
+     - ``RUN: ngspice reports '...failed!'; ngspice gave no value for FIGURE``
+     - ``test_run_without_a_value``
+   * - a ``name = value`` line whose value is not a finite number
+     - ``RUN: cannot read the value of FIGURE in 'LINE'``
+     - ``test_garbled_line``
+   * - a run that reaches the hang guard, or an ngspice exit other than 0
+     - ``RUN: ngspice hung for 600 s``, ``RUN: ngspice exited with CODE (see ngspice.log there)``
+     - none
+
+RUN names the run folder, whose ``ngspice.log`` holds the whole output.
+
+C2MOS flip-flop
+---------------
+
+hb_dff_c2mos_x1 is the static C2MOS flip-flop of the paper's Fig. 2 (section III), re-sized
+for 1.2 V from this study. A master clocked inverter I1 writes node X while CLK is low, and a
+clocked feedback inverter, driven from X through the forward inverter to XF, holds X while
+CLK is high. The slave clocked inverter I2 writes OUT from X while CLK is high, and a second
+clocked feedback inverter, driven through the forward inverter to OF, holds OUT while CLK is
+low. Two inverters make the clock phases CLKB and CLKI inside the cell, and the output
+inverter drives Q from OF. The flop takes D on the rising edge of CLK.
+
+Each clocked inverter has its clock devices next to its output. I2 takes X itself rather
+than XF, so that both latches invert. While CLKB and CLKI are both low after a rising edge,
+only pull-ups conduct, and a rising X turns the slave's pull-up off, so a new D cannot race
+through both latches. The same holds for the pull-downs after a falling edge. This is the
+flop's tolerance of clock overlap that the paper names.
+
+.. list-table:: Devices of hb_dff_c2mos_x1, all at L = 0.13 um
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Stage
+     - nMOS W (um)
+     - pMOS W (um)
+     - Devices
+   * - clock inverters, CLK to CLKB and CLKB to CLKI
+     - 0.46
+     - 0.83
+     - 4
+   * - I1 and I2, clock and data device in series
+     - 0.64
+     - 1.15
+     - 8
+   * - forward inverters, X to XF and OUT to OF
+     - 0.30
+     - 0.55
+     - 4
+   * - clocked feedback inverters, in series
+     - 0.30
+     - 0.55
+     - 8
+   * - output inverter, OF to Q
+     - 0.64
+     - 1.15
+     - 2
+
+The sizes follow from the study in three steps.
+
+- Every length is 0.13 um, as decided above.
+- Every pMOS is about 1.8 times as wide as its nMOS, the ratio of equal drive in the sizing
+  table.
+- The forward and feedback inverters only hold a node, so their nMOS has the least width
+  that takes one diffusion contact. I1, I2 and the output inverter drive the next stage and
+  the flop's load, and the clock inverters drive four clock gates each. All fingers lie
+  within the template's widest nMOS and pMOS fingers.
+
+The storage nodes are X, XF, OUT and OF. The schematic is ``cells/hb_dff_c2mos_x1.spice``
+and its stacks are listed in ``cells/hb_dff_c2mos_x1.toml``. The layout comes with the
+generator's flop placement and routing, and stands in ``signoff/pending`` until then.
+
+Chain of eight
+~~~~~~~~~~~~~~
+
+Eight flops in a chain, the paper's Fig. 3, are simulated on the schematic with plain
+ngspice at each corner by ``benches/c2mos_chain.py`` and the deck
+``benches/c2mos_chain.sp``. Every flop starts storing 0, set by ``.ic`` on its four storage
+nodes, and a single 1 is clocked in. The capture edge counts as edge 1, and a clock passes
+when Q7 is below VDD/2 after edge 7, above it after edge 8 and below it after edge 9, each
+sampled 5 % of a period before the next edge. The clock and the data edges ramp in 20 ps.
+
+The search checks 1000 MHz, then both ends of a bracket from 1000 to 8000 MHz, and then
+three rounds of seven clocks run in parallel. The table gives the fastest clock that passed
+and the slowest that failed. ``make chain`` made it, in about two minutes on 8 cores. CI runs
+the 1000 MHz check at every corner in ``tests/test_c2mos_chain.py``.
+
+.. include:: runs/c2mos_chain.rst
+
+The schematic chain passes at 1000 MHz at every corner, with more than twice that clock
+to spare at both slow corners. The wiring of the drawn cell and of a routed block will take
+part of that margin, which the rate benches on extracted blocks measure.

@@ -12,7 +12,14 @@ Every cell is generated from source. A hand-written transistor schematic (`cells
 | hb_tap | VDD, VSS | tap columns that close the guard rings |
 | hb_fill1, hb_fill2, hb_fill4 | VDD, VSS | guard bars and wells only |
 
-The flip-flops, the shift-register blocks and the characterised Liberty come in later releases. `signoff/pending` lists every part that is not built yet.
+The schematic of the C2MOS flip-flop hb_dff_c2mos_x1 is written and simulated in a chain of eight. Its layout, the DICE flops, the shift-register blocks and the characterised Liberty come later. `signoff/pending` lists every part that is not built yet.
+
+## Studies
+
+| Study | Command | Document |
+|---|---|---|
+| gate length against threshold, drive, leakage and capacitance of sg13_lv_nmos and sg13_lv_pmos at the four corners | `make study` (runs with every build), `make study-plot` | doc/device_study.rst |
+| eight hb_dff_c2mos_x1 in a chain, schematic, fastest clock at each corner | `make chain` | doc/device_study.rst, section Chain of eight |
 
 ## Building and testing
 
