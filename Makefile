@@ -2,7 +2,7 @@ PYTHON ?= python3
 export PDK = ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 
-CELLS := hb_inv_x2 hb_tap hb_fill1 hb_fill2 hb_fill4
+CELLS := hb_inv_x2 hb_dff_c2mos_x1 hb_tap hb_fill1 hb_fill2 hb_fill4
 SOURCES := $(wildcard basalt/*.py) tech/template.toml
 GDS := $(CELLS:%=build/gds/%.gds)
 
@@ -29,11 +29,12 @@ chain:
 build/gds/%.gds: cells/%.spice cells/%.toml $(SOURCES)
 	$(PYTHON) -m basalt.generate $*
 
-# copy the rebuilt views and tables over the committed ones
+# copy the rebuilt views, placement reports and tables over the committed ones
 views: cells
 	cp build/lef/*.lef lef/
 	cp build/cdl/*.cdl cdl/
 	cp build/verilog/*.v verilog/
+	cp build/gds/*.placement.txt doc/runs/
 
 docs: tables
 	cp build/doc/tables/*.rst doc/tables/

@@ -58,6 +58,7 @@ class Cell:
     stacks: list
     sites: int
     storage: list
+    sensitive_pairs: list  # [net, net] as the description lists them
     description: dict
 
 
@@ -118,7 +119,26 @@ def load(name, folder=None, template=None):
         if not isinstance(sites, int) or sites < 1:
             raise BasaltError(f"{toml}: a {kind} cell needs a whole number of sites")
         stacks = []
-    return Cell(name, kind, circuit, pins, stacks, sites, storage, description)
+    pairs = sensitive_pairs(description.get("sensitive_pairs", []), circuit, stacks, toml)
+    return Cell(name, kind, circuit, pins, stacks, sites, storage, pairs, description)
+
+
+def sensitive_pairs(pairs, circuit, stacks, where):
+    if not isinstance(pairs, list):
+        raise BasaltError(f"{where}: sensitive_pairs must be a list of net pairs, such as [[\"A0\", \"A2\"]]")
+    diffusion = {net for stack in stacks for net in stack.nmos.nets + stack.pmos.nets}
+    for pair in pairs:
+        if not isinstance(pair, list) or len(pair) != 2 or not all(isinstance(net, str) for net in pair):
+            raise BasaltError(f"{where}: a sensitive pair is two net names, such as [\"A0\", \"A2\"], not {pair!r}")
+        first, second = pair
+        if first == second:
+            raise BasaltError(f"{where}: the sensitive pair {first}, {second} names one net twice")
+        for net in pair:
+            if net not in circuit.nets():
+                raise BasaltError(f"{where}: {net} of the sensitive pair {first}, {second} is no net of the schematic")
+            if net not in diffusion:
+                raise BasaltError(f"{where}: {net} of the sensitive pair {first}, {second} has no source or drain diffusion in {circuit.name}")
+    return [list(pair) for pair in pairs]
 
 
 def make_stacks(circuit, entries, where, rules):

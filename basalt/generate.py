@@ -27,12 +27,22 @@ def build(name, rules, folder=None, width_conflicts=None, cut_conflicts=None):
         for pin, (_, x, y) in sorted(access.items()):
             drawing.labels.append(("Metal1.text", pin, x, y))
         drawing.access = access
+
+        # storage nodes are labelled for the benches that probe them after extraction
+        for node in cell.storage:
+            pieces = sorted((shape.box for shape in drawing.on("Metal1") if shape.net == node),
+                            key=lambda box: (-(box.right - box.left) * (box.top - box.bottom), box.left, box.bottom))
+            if not pieces:
+                raise BasaltError(f"{name}: storage node {node} has no Metal1 to carry its label")
+            drawing.labels.append(("Metal1.text", node, (pieces[0].left + pieces[0].right) // 2, (pieces[0].bottom + pieces[0].top) // 2))
     command = f"python -m basalt.generate {name}"
+    flop = rules.cells.reference_flop
+    reference = (flop, views.kit_area(flop)) if cell.description.get("ff") else None
     return cell, drawing, {
         f"lef/{name}.lef": views.lef(drawing, cell, rules, command),
         f"cdl/{name}.cdl": views.cdl(cell, command),
         f"verilog/{name}.v": views.verilog(cell, command),
-        f"gds/{name}.placement.txt": views.placement_report(cell, placement, drawing, command),
+        f"gds/{name}.placement.txt": views.placement_report(cell, placement, drawing, command, reference),
         f"lef/{rules.site.name}.lef": views.site_lef(rules, "python -m basalt.generate"),
     }
 

@@ -218,6 +218,9 @@ def devices(drawing, cell, placement, rules):
             drawing.add("Metal1", Box(column.x - m1_half, p_stub_bottom, column.x + m1_half, strap_high), column.gate_p)
 
     # diffusion contacts, kept clear of the neighbouring gate straps
+    shortest = 5 * math.ceil(rules.rules.metal1_min_area * 1e6 / (2 * m1_half) / 5)
+    blocked = set(rules.metal1.blocked_tracks)
+    tracks = [offset + pitch * j for j in range(1, round(rules.site.height / rules.metal1.pitch)) if j not in blocked]
     spacing = nm(r.metal1_space)
     rail_half = nm(rules.rails.width) // 2
     for centre, nets, widths in diffusions:
@@ -242,4 +245,16 @@ def devices(drawing, cell, placement, rules):
                 drawing.add("Cont", Box(centre - half, y - half, centre + half, y + half), net)
             bottom = nm(rules.rails.vss_y) if net == "VSS" and row == "n" else centres[0] - half - endcap
             top = nm(rules.rails.vdd_y) if net == "VDD" and row == "p" else centres[-1] + half + endcap
+
+            # a strip over a narrow finger reaches on to the next track towards the middle bars, and to M1.d
+            if not any(bottom <= y <= top for y in tracks):
+                if row == "n":
+                    top = min(y for y in tracks if y > top) + m1_half
+                else:
+                    bottom = max(y for y in tracks if y < bottom) - m1_half
+            if top - bottom < shortest:
+                if row == "n":
+                    top = bottom + shortest
+                else:
+                    bottom = top - shortest
             drawing.add("Metal1", Box(centre - m1_half, bottom, centre + m1_half, top), net)

@@ -1,9 +1,10 @@
 import dataclasses
 import itertools
+import math
 
 from ortools.sat.python import cp_model
 
-from .template import BasaltError, nm
+from .template import BasaltError, hardening, nm
 
 
 class Geometry:
@@ -53,6 +54,64 @@ def contacted_nets(cell):
     return set(uses) - private
 
 
+@dataclasses.dataclass(frozen=True)
+class Diffusion:
+    """Source or drain Activ of one row of a stack, left and right from the left edge of its first gate, unflipped."""
+
+    stack: int
+    row: str
+    net: str
+    bottom: int
+    top: int
+    left: int
+    right: int
+
+    def edges(self, start, flip, inner):
+        """Left and right Activ edges of the placed diffusion, for numbers or for solver variables alike."""
+        mirror = inner - self.left - self.right
+        return start + self.left + mirror * flip, start + self.right + mirror * flip
+
+
+def diffusions(stack, geometry, contacted, rules):
+    lengths = column_lengths(stack)
+
+    # end spans reach end past the outer gates, so the two spans of a shared diffusion overlap and cover it whole
+    spans = [(-geometry.end, 0)]
+    x = lengths[0]
+    for k in range(1, len(lengths)):
+        needs = stack.nmos.nets[k] in contacted or stack.pmos.nets[k] in contacted
+        gap = geometry.gap(lengths[k - 1], lengths[k], needs)
+        spans.append((x, x + gap))
+        x += gap + lengths[k]
+    spans.append((x, x + geometry.end))
+
+    bottom, top = nm(rules.nmos.activ[0]), nm(rules.pmos.activ[1])
+    rows = (("n", stack.nmos, bottom, bottom + nm(stack.nmos.devices[0].width)),
+            ("p", stack.pmos, top - nm(stack.pmos.devices[0].width), top))
+    return [Diffusion(stack.index, row, chain.nets[k], low, high, left, right)
+            for k, (left, right) in enumerate(spans) for row, chain, low, high in rows]
+
+
+def vertical_apart(one, other):
+    return max(0, other.bottom - one.top, one.bottom - other.top)
+
+
+def horizontal_need(one, other, spacing):
+    """Least edge-to-edge x distance that keeps the two diffusions spacing apart, 0 when their rows already do."""
+    square = spacing ** 2 - vertical_apart(one, other) ** 2
+    if square <= 0:
+        return 0
+    root = math.isqrt(square)
+    return root if root * root == square else root + 1
+
+
+def node_pair_spacing():
+    for rule in hardening().rule:
+        if rule.get("name") == "HR.1":
+            return rule["value"]
+    raise BasaltError("tech/hardening.toml has no rule HR.1")
+
+
 def inner_width(stack, geometry, contacted):
     lengths = column_lengths(stack)
     width = sum(lengths)
@@ -72,6 +131,9 @@ class Placement:
     cuts: list  # nets crossing each boundary
     conflicts: dict  # stage: conflicts
     status: dict
+    inner: list = dataclasses.field(default_factory=list)  # nm per stack index
+    pairs: list = dataclasses.field(default_factory=list)  # (net, net, predicted nm) per sensitive pair
+    limits: dict = dataclasses.field(default_factory=dict)  # stage: conflict limit
 
 
 def can_share(left, left_flip, right, right_flip):
@@ -80,7 +142,7 @@ def can_share(left, left_flip, right, right_flip):
     return facing == other and left.widths() == right.widths()
 
 
-def solve(model, limit, seed, workers, stage):
+def solve(model, limit, seed, workers, stage, infeasible):
     solver = cp_model.CpSolver()
     solver.parameters.num_workers = workers
     solver.parameters.random_seed = seed
@@ -89,29 +151,32 @@ def solve(model, limit, seed, workers, stage):
     status = solver.Solve(model)
     name = solver.StatusName(status)
     if status != cp_model.OPTIMAL:
-        raise BasaltError(f"placement {stage} stage ended {name} after {solver.NumConflicts()} conflicts (limit {limit}); only OPTIMAL is accepted")
+        reason = f"; {infeasible}" if status == cp_model.INFEASIBLE else ""
+        raise BasaltError(f"placement {stage} stage ended {name} after {solver.NumConflicts()} conflicts (limit {limit}); only OPTIMAL is accepted{reason}")
     return solver, name
 
 
-def place(cell, rules, width_conflicts=None, cut_conflicts=None):
+def place(cell, rules, width_conflicts=None, cut_conflicts=None, capacity=None, spacing_um=None):
     geometry = Geometry(rules)
     stacks = cell.stacks
     count = len(stacks)
     contacted = contacted_nets(cell)
     inner = [inner_width(stack, geometry, contacted) for stack in stacks]
-    capacity = rules.cells.free_tracks_over_contacted_column
+    capacity = rules.cells.free_tracks_over_contacted_column if capacity is None else capacity
     seed, workers = rules.placement.seed, rules.placement.workers
     width_conflicts = rules.placement.width_conflicts if width_conflicts is None else width_conflicts
     cut_conflicts = rules.placement.cut_conflicts if cut_conflicts is None else cut_conflicts
+    pairs = sorted({tuple(sorted(pair)) for pair in cell.sensitive_pairs})
 
     model = cp_model.CpModel()
     position = [model.NewIntVar(0, count - 1, f"position_{i}") for i in range(count)]
     flip = [model.NewBoolVar(f"flip_{i}") for i in range(count)]
     model.AddAllDifferent(position)
-    arcs, next_to, shared = [], {}, {}
+    arcs, firsts, next_to, shared, sharing = [], [], {}, {}, {}
     for i in range(count):
         first = model.NewBoolVar(f"first_{i}")
         last = model.NewBoolVar(f"last_{i}")
+        firsts.append(first)
         arcs += [(0, i + 1, first), (i + 1, 0, last)]
         model.Add(position[i] == 0).OnlyEnforceIf(first)
         model.Add(position[i] == count - 1).OnlyEnforceIf(last)
@@ -127,6 +192,7 @@ def place(cell, rules, width_conflicts=None, cut_conflicts=None):
             continue
         share = model.NewBoolVar(f"share_{i}_{j}")
         shared[i, j] = share
+        sharing[i, j] = allowed
         model.AddImplication(share, literal)
         for a, b in itertools.product((0, 1), repeat=2):
             if (a, b) not in allowed:
@@ -138,12 +204,48 @@ def place(cell, rules, width_conflicts=None, cut_conflicts=None):
         if stacks[i].signature() == stacks[j].signature():
             model.Add(position[i] < position[j])
 
+    # node-pair spacing (HR.1)
+    if pairs:
+        spacing = nm(node_pair_spacing() if spacing_um is None else spacing_um)
+        start = geometry.side + geometry.end
+        x = [model.NewIntVar(start, start + sum(inner) + count * geometry.break_gap, f"x_{i}") for i in range(count)]
+        for i in range(count):
+            model.Add(x[i] == start).OnlyEnforceIf(firsts[i])
+        for (i, j), literal in next_to.items():
+            unshared = [shared[i, j].Not()] if (i, j) in shared else []
+            model.Add(x[j] == x[i] + inner[i] + geometry.break_gap).OnlyEnforceIf([literal, *unshared])
+            for left_flip, right_flip in sharing.get((i, j), []):
+                gap = geometry.shared_gap(column_lengths(stacks[i], left_flip)[-1], column_lengths(stacks[j], right_flip)[0])
+                model.Add(x[j] == x[i] + inner[i] + gap).OnlyEnforceIf([shared[i, j], flip[i] if left_flip else flip[i].Not(),
+                                                                        flip[j] if right_flip else flip[j].Not()])
+        found = [one for stack in stacks for one in diffusions(stack, geometry, contacted, rules)]
+        by_net = {net: [one for one in found if one.net == net] for pair in pairs for net in pair}
+        for a, b in pairs:
+            for number, (one, other) in enumerate(itertools.product(by_net[a], by_net[b])):
+                need = horizontal_need(one, other, spacing)
+                if need == 0:
+                    continue
+
+                # a flip mirrors a whole stack, so two diffusions of one stack keep their distance
+                if one.stack == other.stack:
+                    if max(other.left - one.right, one.left - other.right) < need:
+                        model.AddBoolOr([])
+                    continue
+
+                one_left, one_right = one.edges(x[one.stack], flip[one.stack], inner[one.stack])
+                other_left, other_right = other.edges(x[other.stack], flip[other.stack], inner[other.stack])
+                before = model.NewBoolVar(f"left_{a}_{b}_{number}")
+                model.Add(one_right + need <= other_left).OnlyEnforceIf(before)
+                model.Add(other_right + need <= one_left).OnlyEnforceIf(before.Not())
+
     # stage one, the width
     saving = {key: geometry.break_gap - geometry.shared_gap(column_lengths(stacks[key[0]])[-1], column_lengths(stacks[key[1]])[0]) for key in shared}
     breaks = sum(geometry.break_gap * next_to[key] for key in next_to)
     width = 2 * (geometry.side + geometry.end) + sum(inner) + breaks - sum(saving[key] * shared[key] for key in shared)
     model.Minimize(width)
-    solver, first_status = solve(model, width_conflicts, seed, workers, "width")
+    apart = ", ".join(f"{a} and {b}" for a, b in pairs)
+    solver, first_status = solve(model, width_conflicts, seed, workers, "width",
+                                 f"no order keeps the diffusions of {apart} {spacing / 1000:g} um apart (HR.1)" if pairs else "")
     best = solver.ObjectiveValue()
     first_conflicts = solver.NumConflicts()
 
@@ -175,14 +277,29 @@ def place(cell, rules, width_conflicts=None, cut_conflicts=None):
     for boundary, literals in crossing.items():
         model.Add(sum(literals) <= largest)
     model.Minimize(largest)
-    solver, second_status = solve(model, cut_conflicts, seed, workers, "cut")
+    solver, second_status = solve(model, cut_conflicts, seed, workers, "cut",
+                                  f"at the least width every order has a column cut above the capacity of {capacity} tracks")
 
     order = sorted(range(count), key=lambda i: solver.Value(position[i]))
     flips = [bool(solver.Value(one)) for one in flip]
     shared_at = [bool((key := (a, b)) in shared and solver.Value(shared[key])) for a, b in zip(order, order[1:])]
     cuts = [sum(solver.Value(one) for one in crossing.get(boundary, [])) for boundary in range(count - 1)]
+    predicted = {}
+    if pairs:
+        starts = [solver.Value(one) for one in x]
+        for a, b in pairs:
+            predicted[a, b] = min(distance(one, other, starts, flips, inner) for one, other in itertools.product(by_net[a], by_net[b]))
     total = round(best)
     cell_width = -(-total // geometry.site) * geometry.site
     return Placement(order, flips, shared_at, total, cell_width, cuts,
                      {"width": first_conflicts, "cut": solver.NumConflicts()},
-                     {"width": first_status, "cut": second_status})
+                     {"width": first_status, "cut": second_status}, inner,
+                     [(a, b, predicted[tuple(sorted((a, b)))]) for a, b in cell.sensitive_pairs],
+                     {"width": width_conflicts, "cut": cut_conflicts})
+
+
+def distance(one, other, starts, flips, inner):
+    """Edge-to-edge distance of two placed diffusions in nm."""
+    one_left, one_right = one.edges(starts[one.stack], flips[one.stack], inner[one.stack])
+    other_left, other_right = other.edges(starts[other.stack], flips[other.stack], inner[other.stack])
+    return math.hypot(max(0, other_left - one_right, one_left - other_right), vertical_apart(one, other))

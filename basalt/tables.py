@@ -85,14 +85,18 @@ TEMPLATE = {
         "sites": ("", "their widths in sites, in the same order"),
     }),
     "cells": ("cells", "Cells", {
-        "activ_to_side": ("um", "least space from a cell side to its Activ, half of activ_space (Act.b)"),
+        "activ_to_side": ("um", "least space from a cell side to its Activ, pSD.c towards a tap or fill cell, which carries no pMOS pSD"),
         "free_tracks_over_contacted_column": ("", "free Metal1 tracks over a contacted column, the placer's cut capacity"),
+        "reference_flop": ("", "the kit's flop that the placement report and the datasheets compare each flop with"),
     }),
     "placement": ("placement", "Placement (CP-SAT)", {
         "seed": ("", "solver random seed"),
         "workers": ("", "solver workers"),
         "width_conflicts": ("", "conflict limit of the first stage (least width); it must end OPTIMAL"),
         "cut_conflicts": ("", "conflict limit of the second stage (least largest column cut at that width); it must end OPTIMAL"),
+    }),
+    "routing": ("placement", "Placement (CP-SAT) and routing", {
+        "rounds": ("", "rounds of negotiated congestion; a cell whose nets still conflict after them fails"),
     }),
 }
 

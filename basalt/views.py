@@ -2,7 +2,9 @@ import re
 
 import klayout.db as db
 
+from . import ngspice
 from .layout import LAYERS
+from .template import BasaltError
 
 SUPPLIES = ("VDD", "VSS")
 CLASSES = {"logic": "CORE", "tap": "CORE WELLTAP", "fill": "CORE SPACER"}
@@ -125,17 +127,38 @@ def verilog(cell, command):
     return "\n".join(lines)
 
 
-def placement_report(cell, placement, drawing, command):
+def kit_area(name):
+    """Area in um2 of a kit cell, from the kit's LEF."""
+    path = ngspice.kit_root() / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_stdcell.lef"
+    if not path.is_file():
+        raise BasaltError(f"the kit's {path} is missing")
+    found = re.search(rf"^MACRO {re.escape(name)}\n(?:.*\n)*?\s*SIZE (\S+) BY (\S+) ;", path.read_text(), re.M)
+    if not found:
+        raise BasaltError(f"the kit's LEF has no MACRO {name} with a SIZE")
+    return float(found[1]) * float(found[2])
+
+
+def placement_report(cell, placement, drawing, command, reference=None):
     if placement is None:
         return generated("#", command) + f"{cell.name}: {cell.kind} cell of {cell.sites} sites, {um(drawing.width)} um wide, no devices\n"
-    lines = [generated("#", command).rstrip(), f"cell {cell.name}", f"width_um {um(drawing.width)}", f"area_um2 {drawing.width * drawing.height / 1e6:.4f}",
-             f"columns_width_um {um(placement.width)}", "", "order stack flip nmos pmos"]
+    area = drawing.width * drawing.height / 1e6
+    lines = [generated("#", command).rstrip(), f"cell {cell.name}", f"width_um {um(drawing.width)}", f"area_um2 {area:.4f}"]
+    if reference:
+        name, theirs = reference
+        lines += [f"reference {name} area_um2 {theirs:.4f}", f"area_over_reference {area / theirs:.3f}"]
+    lines += [f"columns_width_um {um(placement.width)}", "", "order stack flip nmos pmos"]
     for place, index in enumerate(placement.order):
         stack = cell.stacks[index]
         lines.append(f"{place} {index} {int(placement.flips[index])} {','.join(d.name for d in stack.nmos.devices)} {','.join(d.name for d in stack.pmos.devices)}")
+    lines += ["", "place stack inner_um"]
+    lines += [f"{place} {index} {um(placement.inner[index])}" for place, index in enumerate(placement.order)]
     lines += ["", "boundary shared cut"]
     lines += [f"{k} {int(shared)} {cut}" for k, (shared, cut) in enumerate(zip(placement.shared, placement.cuts))]
     lines += ["", f"largest_cut {max(placement.cuts, default=0)}"]
     for stage in ("width", "cut"):
-        lines.append(f"solver_{stage} {placement.status[stage]} conflicts {placement.conflicts[stage]}")
+        lines.append(f"solver_{stage} {placement.status[stage]} conflicts {placement.conflicts[stage]} limit {placement.limits[stage]}")
+    if placement.pairs:
+        lines.append("")
+        lines += [f"pair {first} {second} {um(predicted)}" for first, second, predicted in placement.pairs]
+        lines.append(f"min_pair_um {um(min(predicted for _, _, predicted in placement.pairs))}")
     return "\n".join(lines) + "\n"

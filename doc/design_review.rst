@@ -88,8 +88,12 @@ First review
      - high
      - In-cell Metal2 under OBS; the number of nets across each column boundary held to the
        free tracks as a placement constraint.
-     - Partly built: in-cell Metal2 (``basalt/route.py``, under OBS in ``basalt/views.py``)
-       and the placer's cut constraint in ``basalt/place.py``, first exercised by a flop.
+     - Built: the negotiated-congestion router of ``basalt/route.py`` runs Metal1 and
+       Metal2 in both directions and routes hb_dff_c2mos_x1, whose in-cell Metal2 of inner
+       nets stands under OBS (CI signoff checks ``drc``, ``lvs`` and ``lef`` on it). The cut
+       constraint of ``basalt/place.py`` is tested by ``test_capacity_at_least_cut_places``
+       and ``test_capacity_below_least_cut_refused`` in ``tests/test_place.py``, and the
+       router by ``tests/test_route.py``.
    * - 10
      - The trim rate run alone needed well over signoff's 30-minute limit a run, and the
        whole CI work came to over 75 minutes on 8 cores.
@@ -122,10 +126,12 @@ First review
      - high
      - Width through one shared-diffusion literal per neighbour pair, then the largest
        column cut at that width; no summed-span objective.
-     - Built: the two-stage CP-SAT placement in ``basalt/place.py``, exercised on hb_inv_x2
-       in every build (both stages end OPTIMAL, as the placement report that
-       ``python -m basalt.generate hb_inv_x2`` writes beside the GDS shows), and the pytest
-       case of a conflict limit too low to reach OPTIMAL. Not yet: the flop tests.
+     - Built: the two-stage CP-SAT placement in ``basalt/place.py``. Both stages end OPTIMAL
+       within their conflict limits on hb_inv_x2 and hb_dff_c2mos_x1 in every build, and the
+       placement report of each cell gives the conflicts against the limits. The tests are
+       ``test_conflict_case_optimal_at_template_limits`` and ``test_refused_in_process`` with
+       limits too low to reach OPTIMAL in ``tests/test_generate.py``, and
+       ``test_same_source_places_the_same`` in ``tests/test_place.py``.
 
 Second review
 -------------

@@ -465,8 +465,18 @@ The sizes follow from the study in three steps.
   within the template's widest nMOS and pMOS fingers.
 
 The storage nodes are X, XF, OUT and OF. The schematic is ``cells/hb_dff_c2mos_x1.spice``
-and its stacks are listed in ``cells/hb_dff_c2mos_x1.toml``. The layout comes with the
-generator's flop placement and routing, and stands in ``signoff/pending`` until then.
+and its stacks are listed in ``cells/hb_dff_c2mos_x1.toml``.
+
+Layout
+~~~~~~
+
+``python -m basalt.generate hb_dff_c2mos_x1`` places the nine stacks in two CP-SAT stages,
+routes the cell on Metal1 and Metal2 and labels the four storage nodes on Metal1. Its
+placement report, committed as ``doc/runs/hb_dff_c2mos_x1.placement.txt``, gives the order,
+the shared diffusions, the cut at every stack boundary and the solver's conflicts in both
+stages. The cell is 9.6 um by 5.04 um, 48.38 um2, which is 0.92 of the 52.62 um2 of the
+kit's sg13g2_dfrbp_1 as its LEF gives it. The kit cell also has a reset and a QN output,
+which hb_dff_c2mos_x1 does not.
 
 Chain of eight
 ~~~~~~~~~~~~~~

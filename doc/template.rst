@@ -37,22 +37,40 @@ VSS at the bottom edge and VDD at the top edge are Metal1 across the full cell w
 labelled, and given in the LEF as pins with ``SHAPE ABUTMENT``. Each rail is contacted to
 its rail bar once every ``bars.contact_pitch``.
 
+In-cell routing
+---------------
+
+The router of ``basalt/route.py`` wires every net of a cell on the Metal1 tracks, the
+Metal2 tracks and the columns of the cell's own gates and diffusions, in both directions on
+both layers, with Via1 between them. It works by negotiated congestion. Each net is routed
+in turn by the cheapest path over the track nodes, every resource that two nets would share
+or bring closer than the kit's spacing becomes dearer round by round, and routing ends when
+no two nets conflict. A cell whose nets still conflict after ``routing.rounds`` rounds fails
+with the names of those nets, and a terminal that no free track reaches fails with its net.
+Each via may turn its Metal1 pad and its Metal2 pad, so that stacked vias on neighbouring
+tracks or columns keep their spacing.
+
+After routing, the gaps and notches between pieces of one net are filled, and the drawn
+Metal1, Metal2 and Via1 are held to the kit's spacing and least area. A failure there stops
+the generator with the place of the fault.
+
 Pin access
 ----------
 
-As built (``basalt/route.py``, ``Router.pin_access``), every signal pin covers a crossing of
-a Metal2 track inside the cell with a free Metal1 track, with room there for a Via1 enclosed
-by Metal1 and for the via's Metal2 pad, and with no in-cell Metal2 already on that Metal2
-track. The router reaches the crossing from the pin's own Metal1 and draws the via's Metal1
-pad, and that Metal1 is part of the pin. The enclosures are the kit rules ``via1``,
-``metal1_via1_enclosure``, ``metal1_via1_endcap``, ``metal2_via1_enclosure`` and
-``metal2_via1_endcap`` (table `Kit rules`_).
+Every signal pin can be reached by the block router in one of two ways.
 
-Where other nets' Metal1 boxes a pin in, so that no such crossing can be reached, the pin is
-reached on its own in-cell Metal2. This is the case for hb_inv_x2's output Y, whose nMOS and
-pMOS drains lie between the two gate straps of input A and are joined by Metal2. The LEF
-then gives the pin's own in-cell Metal2 as part of the pin, beside its Metal1, and every
-other in-cell Metal2 stays under OBS.
+- A pin whose net has no in-cell Metal2 covers a crossing of a Metal2 track inside the cell
+  with a Metal1 track, with room there for a Via1 enclosed by Metal1 and for the via's
+  Metal2 pad clear of all in-cell Metal2. The router draws the via's Metal1 pad, which is
+  part of the pin, and keeps the via and its Metal2 pad free. The enclosures are the kit
+  rules ``via1``, ``metal1_via1_enclosure``, ``metal1_via1_endcap``,
+  ``metal2_via1_enclosure`` and ``metal2_via1_endcap`` (table `Kit rules`_).
+- A pin whose net runs on in-cell Metal2 is given that Metal2 in the LEF as part of the
+  pin, beside its Metal1, and the block router lands on it. This is the case for
+  hb_inv_x2's output Y, whose nMOS and pMOS drains lie between the two gate straps of input
+  A and are joined on Metal2.
+
+All other in-cell Metal2, that of the cell's inner nets, stands under OBS.
 
 Wells and implants
 ------------------

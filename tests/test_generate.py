@@ -18,9 +18,9 @@ LIBRARY = sorted(tomllib.loads((REPO / "signoff" / "hb.toml").read_text())["libr
 VIEWS = ("lef/*.lef", "cdl/*.cdl", "verilog/*.v")
 COMMITTED = sorted(path.relative_to(REPO).as_posix() for pattern in VIEWS for path in REPO.glob(pattern))
 
-GATE_CROSSING = ("the placer gives the two inverters the least width, 1.92 um, and there AN cannot reach its gate: "
-                 "the Metal2 track beside gate A is too close to A's strap for a via, and Y takes the other one from "
-                 "its nMOS to its pMOS drain, while the cut constraint counts only one net across the boundary")
+GATE_CROSSING = ("the placer gives the two inverters the least width, 1.92 um, and there the router finds no way for AN "
+                 "and Y that keeps them apart: both need the Metal2 tracks beside the shared diffusion, while the cut "
+                 "constraint counts only one net across that boundary")
 
 
 def stage_stopped(stage, limit):

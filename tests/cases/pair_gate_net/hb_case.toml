@@ -1,0 +1,10 @@
+kind = "logic"
+sensitive_pairs = [["X", "A"]]
+
+[[stack]]
+nmos = ["XN0"]
+pmos = ["XP0"]
+
+[[stack]]
+nmos = ["XN1"]
+pmos = ["XP1"]

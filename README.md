@@ -2,17 +2,18 @@
 
 basalt-flop is an upset-hardened flip-flop library for IHP SG13G2 at 1.2 V. It starts from the static C2MOS flip-flop of "A New Design Technique for Low Power Subthreshold Logic Circuits with Enhanced Robustness Against Process Variations" (section IV) and grows it into DICE and trim flops for a detector front end.
 
-Every cell is generated from source. A hand-written transistor schematic (`cells/NAME.spice`) and a short description (`cells/NAME.toml`) go in. OR-Tools CP-SAT places the transistor stacks, a maze router wires them on the Metal1 and Metal2 tracks, and klayout.db draws the cell in the kit's layers. The LEF, CDL and Verilog views are written from the drawn result. The row template and the hardening rules live in `tech/template.toml` and `tech/hardening.toml`, and `doc/` describes them.
+Every cell is generated from source. A hand-written transistor schematic (`cells/NAME.spice`) and a short description (`cells/NAME.toml`) go in. OR-Tools CP-SAT places the transistor stacks, a negotiated-congestion router wires them on Metal1 and Metal2, and klayout.db draws the cell in the kit's layers. The LEF, CDL and Verilog views are written from the drawn result. The row template and the hardening rules live in `tech/template.toml` and `tech/hardening.toml`, and `doc/` describes them.
 
 ## Cells
 
 | Cell | Pins | Function |
 |---|---|---|
 | hb_inv_x2 | A, Y | Y = !A |
+| hb_dff_c2mos_x1 | D, CLK, Q | Q takes D on the rising CLK edge, static C2MOS |
 | hb_tap | VDD, VSS | tap columns that close the guard rings |
 | hb_fill1, hb_fill2, hb_fill4 | VDD, VSS | guard bars and wells only |
 
-The schematic of the C2MOS flip-flop hb_dff_c2mos_x1 is written and simulated in a chain of eight. Its layout, the DICE flops, the shift-register blocks and the characterised Liberty come later. `signoff/pending` lists every part that is not built yet.
+The DICE flops, the shift-register blocks and the characterised Liberty come later. `signoff/pending` lists every part that is not built yet.
 
 ## Studies
 
@@ -52,10 +53,11 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/hb.toml` is signed 
 
 | Path | Content |
 |---|---|
-| basalt/ | the Python package: generate, place, route, layout, views, tables |
+| basalt/ | the Python package: generate, place, route, layout, views, tables, ngspice runs and the rate search |
 | cells/ | schematics and cell descriptions |
 | tech/ | template.toml, hardening.toml |
 | lef/, cdl/, verilog/ | committed views, each written by `python -m basalt.generate` |
 | signoff/ | hb.toml, the locked hb.limits.toml, pending |
-| doc/ | template, hardening rules, design review |
+| doc/ | template, hardening rules, device study, benches, design review, and run reports under doc/runs |
+| benches/ | the device study, the schematic chain of eight and their ngspice decks |
 | tests/ | pytest suite, tests/cases (own inputs), tests/fixtures (files from elsewhere), tests/faults (patches) |
