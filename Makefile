@@ -6,17 +6,22 @@ CELLS := hb_inv_x2 hb_dff_c2mos_x1 hb_tap hb_fill1 hb_fill2 hb_fill4
 SOURCES := $(wildcard basalt/*.py) tech/template.toml
 GDS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all cells tables study study-plot chain views docs test pytest signoff clean
+.PHONY: all cells tables study study-plot chain extract characterise verilog datasheets views docs test pytest signoff clean
 
-all: cells tables study
+DATASHEETS := hb_inv_x2 hb_dff_c2mos_x1
+
+all: cells tables study extract characterise verilog datasheets
 
 cells: $(GDS)
 
 tables:
 	$(PYTHON) -m basalt.tables --out build/doc/tables
 
-study:
+study: build/device_study/done
+
+build/device_study/done: benches/device_study.py $(wildcard benches/device_study/*) basalt/ngspice.py tech/template.toml signoff/hb.limits.toml
 	$(PYTHON) benches/device_study.py --out build/device_study --tables build/doc/tables
+	touch $@
 
 # the plots need matplotlib, which CI does not install
 study-plot: study
@@ -29,15 +34,40 @@ chain:
 build/gds/%.gds: cells/%.spice cells/%.toml $(SOURCES)
 	$(PYTHON) -m basalt.generate $*
 
-# copy the rebuilt views, placement reports and tables over the committed ones
-views: cells
+# the netlists that signoff simulates, and the kit's flop that the datasheets compare with
+extract: build/extracted/done
+
+build/extracted/done: $(GDS)
+	signoff extract signoff/hb.toml
+	signoff extract signoff/hb.toml sg13g2_dfrbp_1
+	touch $@
+
+# a stamp, so that make signoff after make all does not characterise again
+characterise: build/lib/done
+
+build/lib/done: build/extracted/done $(SOURCES) $(wildcard cells/*.toml lef/*.lef) signoff/hb.toml signoff/hb.limits.toml
+	$(PYTHON) -m basalt.characterise
+	touch $@
+
+# specify blocks from the typical Liberty
+verilog: characterise
+	$(PYTHON) -m basalt.verilog $(CELLS) --lib build/lib/hb_sg13g2_typ_1p20V_25C.lib --out build/verilog
+
+datasheets: characterise
+	$(PYTHON) -m basalt.datasheet $(DATASHEETS) --out build/doc/datasheets
+
+# copy the rebuilt views, placement reports, Liberty and tables over the committed ones
+views: cells characterise verilog
 	cp build/lef/*.lef lef/
 	cp build/cdl/*.cdl cdl/
 	cp build/verilog/*.v verilog/
 	cp build/gds/*.placement.txt doc/runs/
+	cp build/lib/*.lib lib/
 
-docs: tables
+docs: tables study datasheets
 	cp build/doc/tables/*.rst doc/tables/
+	mkdir -p doc/datasheets
+	cp build/doc/datasheets/*.rst doc/datasheets/
 
 pytest: cells
 	$(PYTHON) -m pytest -q tests

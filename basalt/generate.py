@@ -41,7 +41,6 @@ def build(name, rules, folder=None, width_conflicts=None, cut_conflicts=None):
     return cell, drawing, {
         f"lef/{name}.lef": views.lef(drawing, cell, rules, command),
         f"cdl/{name}.cdl": views.cdl(cell, command),
-        f"verilog/{name}.v": views.verilog(cell, command),
         f"gds/{name}.placement.txt": views.placement_report(cell, placement, drawing, command, reference),
         f"lef/{rules.site.name}.lef": views.site_lef(rules, "python -m basalt.generate"),
     }

@@ -339,6 +339,8 @@ def close_gaps(drawing, grid, rules):
                 if box.width() and box.height():
                     drawing.add(layer, Box(5 * (box.left // 5), 5 * (box.bottom // 5), -5 * (-box.right // 5), -5 * (-box.top // 5)), net)
     areas = {"Metal1": round(rules.rules.metal1_min_area * 1e6), "Metal2": round(rules.rules.metal2_min_area * 1e6)}
+    for layer, least in areas.items():
+        grow_small_pieces(drawing, grid, layer, least)
     for layer in ROUTED:
         nets = {net: region(shape.box for shape in drawing.on(layer) if shape.net == net) for net in {shape.net for shape in drawing.on(layer)}}
         for net, mine in sorted(nets.items(), key=lambda item: str(item[0])):
@@ -351,3 +353,24 @@ def close_gaps(drawing, grid, rules):
             if small:
                 where = small[0].bbox().center()
                 raise BasaltError(f"{drawing.name}: a {layer} piece of {net} at ({where.x / 1000:g}, {where.y / 1000:g}) um is under the least area")
+
+
+def grow_small_pieces(drawing, grid, layer, least):
+    """Lengthen each piece under the least area along its longer side, where the other nets leave room."""
+    for net in sorted({shape.net for shape in drawing.on(layer) if shape.net}):
+        for polygon in region(shape.box for shape in drawing.on(layer) if shape.net == net).each():
+            if polygon.area() >= least:
+                continue
+            box = polygon.bbox()
+            tall = box.height() >= box.width()
+            across = box.width() if tall else box.height()
+            more = 5 * -(-((least - polygon.area()) // across + 1) // 5)
+            options = ([Box(box.left, box.top, box.right, box.top + more), Box(box.left, box.bottom - more, box.right, box.bottom)] if tall
+                       else [Box(box.right, box.bottom, box.right + more, box.top), Box(box.left - more, box.bottom, box.left, box.top)])
+            others = [shape.box for shape in drawing.on(layer) if shape.net != net]
+            margin = grid.spacing[layer] // 2
+            for extra in options:
+                if margin <= extra.left and extra.right <= grid.width - margin and all(extra.distance(other) >= grid.spacing[layer] for other in others):
+                    drawing.add(layer, extra, net)
+                    break
+

@@ -111,7 +111,7 @@ def verilog_expression(function):
     return re.sub(r"!", "~", function).replace("+", "|").replace("*", "&")
 
 
-def verilog(cell, command):
+def verilog(cell, command, specify=()):
     ports = [port for port in cell.schematic.ports if port not in SUPPLIES]
     lines = [generated("//", command).rstrip(), "`timescale 1ns/1ps", "", f"module {cell.name} ({', '.join(ports)});"]
     for port in ports:
@@ -123,6 +123,8 @@ def verilog(cell, command):
         function = cell.pins[port].get("function")
         if function:
             lines.append(f"  assign {port} = {verilog_expression(function)};")
+    if specify:
+        lines += ["", "  specify", *(f"    {line}" for line in specify), "  endspecify"]
     lines += ["endmodule", ""]
     return "\n".join(lines)
 

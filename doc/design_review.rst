@@ -68,7 +68,9 @@ First review
      - high
      - The patch swaps the nets inside the schematic body and regenerates the cell; it must
        fail logic.
-     - Not yet: the ``d_clk_swapped`` fault.
+     - Built: the fault ``d_clk_swapped`` in ``signoff/hb.toml``. Its patch swaps D and CLK in
+       the body of hb_dff_c2mos_x1's schematic and its build regenerates the cell, and CI
+       signoff's check ``faults`` requires ``logic`` to fail on it.
    * - 7
      - A hit on the slave node that drives Q left every node correct after recovery, yet Q
        was wrong for about half a period, and the bench did not count it.
@@ -111,7 +113,8 @@ First review
      - ``set num_threads=1`` in every run folder's ``.spiceinit`` and in ``[spice] init``.
      - Built: ``set num_threads=1`` in ``[spice] init`` of ``signoff/hb.toml`` and in the
        ``.spiceinit`` of every run folder of the project's benches (``basalt/ngspice.py``).
-       Not yet: a test that reads the thread count of one run, with the characteriser.
+       ``test_ngspice_of_a_run_has_one_thread`` in ``tests/test_characterise.py`` reads the
+       thread count of a characteriser run's ngspice from ``/proc`` while it runs.
    * - 12
      - The trim flop did not fit between taps, since a cell that wide was to carry its own
        tap column while the taps stood closer than the cell.

@@ -15,7 +15,7 @@ from basalt.template import BasaltError, nm, template
 REPO = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
 LIBRARY = sorted(tomllib.loads((REPO / "signoff" / "hb.toml").read_text())["library"]["cells"])
-VIEWS = ("lef/*.lef", "cdl/*.cdl", "verilog/*.v")
+VIEWS = ("lef/*.lef", "cdl/*.cdl")
 COMMITTED = sorted(path.relative_to(REPO).as_posix() for pattern in VIEWS for path in REPO.glob(pattern))
 
 GATE_CROSSING = ("the placer gives the two inverters the least width, 1.92 um, and there the router finds no way for AN "
@@ -125,7 +125,7 @@ def test_finger_at_limit_builds(tmp_path):
     assert heights == {nm(rules.nmos.max_finger_width)}
 
     assert files(tmp_path) == ["cdl/hb_case.cdl", "gds/hb_case.gds", "gds/hb_case.placement.txt",
-                               "lef/hb_case.lef", f"lef/{rules.site.name}.lef", "verilog/hb_case.v"]
+                               "lef/hb_case.lef", f"lef/{rules.site.name}.lef"]
     assert "w=0.92u" in (tmp_path / "cdl" / "hb_case.cdl").read_text()
 
 

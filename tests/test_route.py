@@ -71,7 +71,22 @@ def test_nets_just_at_spacing_pass():
     route.close_gaps(drawing, route.Grid(drawing, rules), rules)
 
 
-def test_small_piece_fails():
+def test_small_piece_grows_to_the_least_area():
     drawing, rules = drawing_with([("Metal1", Box(600, 1600, 760, 1900), "A")])
-    with pytest.raises(BasaltError, match="under the least area"):
+    route.close_gaps(drawing, route.Grid(drawing, rules), rules)
+    pieces = route.region(shape.box for shape in drawing.on("Metal1") if shape.net == "A")
+    assert pieces.count() == 1
+    assert 90000 <= pieces.area() < 90000 + 160 * 10
+
+
+def test_piece_just_at_the_least_area_stays():
+    drawing, rules = drawing_with([("Metal1", Box(600, 1600, 760, 2165), "A")])
+    route.close_gaps(drawing, route.Grid(drawing, rules), rules)
+    assert route.region(shape.box for shape in drawing.on("Metal1") if shape.net == "A").area() == 160 * 565
+
+
+def test_small_piece_boxed_in_fails():
+    walls = [("Metal1", Box(500, 1200, 860, 1420), "B"), ("Metal1", Box(500, 2080, 860, 2300), "B")]
+    drawing, rules = drawing_with([("Metal1", Box(600, 1600, 760, 1900), "A"), *walls])
+    with pytest.raises(BasaltError, match="a Metal1 piece of A .* is under the least area"):
         route.close_gaps(drawing, route.Grid(drawing, rules), rules)

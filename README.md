@@ -13,14 +13,14 @@ Every cell is generated from source. A hand-written transistor schematic (`cells
 | hb_tap | VDD, VSS | tap columns that close the guard rings |
 | hb_fill1, hb_fill2, hb_fill4 | VDD, VSS | guard bars and wells only |
 
-The DICE flops, the shift-register blocks and the characterised Liberty come later. `signoff/pending` lists every part that is not built yet.
+The DICE flops and the shift-register blocks come later. `signoff/pending` lists every part that is not built yet.
 
 ## Studies
 
 | Study | Command | Document |
 |---|---|---|
-| gate length against threshold, drive, leakage and capacitance of sg13_lv_nmos and sg13_lv_pmos at the four corners | `make study` (runs with every build), `make study-plot` | doc/device_study.rst |
-| eight hb_dff_c2mos_x1 in a chain, schematic, fastest clock at each corner | `make chain` | doc/device_study.rst, section Chain of eight |
+| gate length against threshold, drive, leakage and capacitance of sg13_lv_nmos and sg13_lv_pmos at the four corners | `make study` (runs with every build), `make study-plot` | Device study |
+| eight hb_dff_c2mos_x1 in a chain, schematic, fastest clock at each corner | `make chain` | Device study, section Chain of eight |
 
 ## Building and testing
 
@@ -28,10 +28,10 @@ On a fresh machine, two commands set up and run everything.
 
 | Command | What it does |
 |---|---|
-| `make` | builds every view of every cell into `build/` |
+| `make` | builds every view of every cell into `build/`, extracts the drawn cells and characterises them into `build/lib/` |
 | `make test` | builds, runs the pytest suite, and runs `signoff run signoff/hb.toml` whole |
 
-`make` also writes the reference tables of the row template and the hardening rules into `build/doc/tables/`. `make views` copies the rebuilt LEF, CDL and Verilog over the committed ones in `lef/`, `cdl/` and `verilog/`, and `make docs` copies the rebuilt tables into `doc/tables/`. The `rebuilt` check of signoff compares every committed view and table with the one just built, so a change to a source that is not followed by `make views docs` fails sign-off.
+`make` also writes the reference tables of the row template and the hardening rules into `build/doc/tables/`, the Verilog models with specify blocks from the typical Liberty into `build/verilog/` (`python -m basalt.verilog`), and a datasheet of each logic cell into `build/doc/datasheets/` (`python -m basalt.datasheet`). `make views` copies the rebuilt LEF, CDL, Verilog and Liberty over the committed ones in `lef/`, `cdl/`, `verilog/` and `lib/`, and `make docs` copies the rebuilt tables and datasheets into `doc/tables/` and `doc/datasheets/`. The `rebuilt` check of signoff compares every committed view and table with the one just built, so a change to a source that is not followed by `make views docs` fails sign-off.
 
 `.ci/run` is what CI runs. It installs the Debian packages (make, git) and the Python packages of `pyproject.toml` (OR-Tools for CP-SAT, pytest), calls `make test`, prints `signoff/pending` and the time of each step.
 
@@ -53,11 +53,12 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/hb.toml` is signed 
 
 | Path | Content |
 |---|---|
-| basalt/ | the Python package: generate, place, route, layout, views, tables, ngspice runs and the rate search |
+| basalt/ | the Python package: generate, place, route, layout, views, tables, ngspice runs, the rate search and the characteriser |
 | cells/ | schematics and cell descriptions |
 | tech/ | template.toml, hardening.toml |
 | lef/, cdl/, verilog/ | committed views, each written by `python -m basalt.generate` |
+| lib/ | committed Liberty at the four corners, written by `python -m basalt.characterise` |
 | signoff/ | hb.toml, the locked hb.limits.toml, pending |
-| doc/ | template, hardening rules, device study, benches, design review, and run reports under doc/runs |
+| doc/ | template, hardening rules, device study, characterisation, benches, design review, and run reports under doc/runs |
 | benches/ | the device study, the schematic chain of eight and their ngspice decks |
 | tests/ | pytest suite, tests/cases (own inputs), tests/fixtures (files from elsewhere), tests/faults (patches) |
