@@ -60,6 +60,7 @@ class Cell:
     storage: list
     sensitive_pairs: list  # [net, net] as the description lists them
     description: dict
+    drain_nets: dict = dataclasses.field(default_factory=dict)  # node: the nets of its drain diffusion (HR.1)
 
 
 def source_paths(name, folder=None):
@@ -74,7 +75,7 @@ def load(name, folder=None, template=None):
     spice, toml = source_paths(name, folder)
     circuit = schematic.read(spice, name)
     description = load_toml(toml)
-    unknown = set(description) - {"kind", "sites", "pins", "stack", "storage", "sensitive_pairs", "ff"}
+    unknown = set(description) - {"kind", "sites", "pins", "stack", "storage", "sensitive_pairs", "hold_devices", "ff"}
     if unknown:
         raise BasaltError(f"{toml}: unknown keys {', '.join(sorted(unknown))}")
     kind = description.get("kind")
@@ -120,7 +121,26 @@ def load(name, folder=None, template=None):
             raise BasaltError(f"{toml}: a {kind} cell needs a whole number of sites")
         stacks = []
     pairs = sensitive_pairs(description.get("sensitive_pairs", []), circuit, stacks, toml)
-    return Cell(name, kind, circuit, pins, stacks, sites, storage, pairs, description)
+    drains = drain_nets(pairs, description.get("hold_devices", []), circuit, toml)
+    return Cell(name, kind, circuit, pins, stacks, sites, storage, pairs, description, drains)
+
+
+def drain_nets(pairs, hold_devices, circuit, where):
+    """The nets of each sensitive node's drain diffusion: the node, and the diffusion behind each of its hold devices,
+    the clock devices that conduct while the latch holds."""
+    devices = {device.name: device for device in circuit.devices}
+    if not isinstance(hold_devices, list) or any(name not in devices for name in hold_devices):
+        raise BasaltError(f"{where}: hold_devices must list devices of the schematic, and {hold_devices!r} does not")
+    nodes = {net for pair in pairs for net in pair}
+    found = {node: {node} for node in sorted(nodes)}
+    for name in hold_devices:
+        device = devices[name]
+        ends = [net for net in (device.drain, device.source) if net in nodes]
+        if len(ends) != 1:
+            raise BasaltError(f"{where}: hold device {name} joins no sensitive node to a diffusion of its own")
+        other = device.source if device.drain == ends[0] else device.drain
+        found[ends[0]].add(other)
+    return found
 
 
 def sensitive_pairs(pairs, circuit, stacks, where):

@@ -28,12 +28,15 @@ def build(name, rules, folder=None, width_conflicts=None, cut_conflicts=None):
             drawing.labels.append(("Metal1.text", pin, x, y))
         drawing.access = access
 
-        # storage nodes are labelled for the benches that probe them after extraction
-        for node in cell.storage:
+        # storage nodes are labelled for the benches that probe them after extraction, and the gates of the hold
+        # devices for the spacing measurement, which finds the diffusion behind each of them by its gate net
+        devices = {device.name: device for device in cell.schematic.devices}
+        gates = [devices[name].gate for name in cell.description.get("hold_devices", [])]
+        for node in dict.fromkeys([*cell.storage, *(gate for gate in gates if gate not in cell.pins)]):
             pieces = sorted((shape.box for shape in drawing.on("Metal1") if shape.net == node),
                             key=lambda box: (-(box.right - box.left) * (box.top - box.bottom), box.left, box.bottom))
             if not pieces:
-                raise BasaltError(f"{name}: storage node {node} has no Metal1 to carry its label")
+                raise BasaltError(f"{name}: net {node} has no Metal1 to carry its label")
             drawing.labels.append(("Metal1.text", node, (pieces[0].left + pieces[0].right) // 2, (pieces[0].bottom + pieces[0].top) // 2))
     command = f"python -m basalt.generate {name}"
     flop = rules.cells.reference_flop

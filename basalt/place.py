@@ -162,7 +162,7 @@ def place(cell, rules, width_conflicts=None, cut_conflicts=None, capacity=None, 
     count = len(stacks)
     contacted = contacted_nets(cell)
     inner = [inner_width(stack, geometry, contacted) for stack in stacks]
-    capacity = rules.cells.free_tracks_over_contacted_column if capacity is None else capacity
+    capacity = rules.cells.free_tracks_over_contacted_column + rules.cells.metal2_rows_for_crossing if capacity is None else capacity
     seed, workers = rules.placement.seed, rules.placement.workers
     width_conflicts = rules.placement.width_conflicts if width_conflicts is None else width_conflicts
     cut_conflicts = rules.placement.cut_conflicts if cut_conflicts is None else cut_conflicts
@@ -219,7 +219,7 @@ def place(cell, rules, width_conflicts=None, cut_conflicts=None, capacity=None, 
                 model.Add(x[j] == x[i] + inner[i] + gap).OnlyEnforceIf([shared[i, j], flip[i] if left_flip else flip[i].Not(),
                                                                         flip[j] if right_flip else flip[j].Not()])
         found = [one for stack in stacks for one in diffusions(stack, geometry, contacted, rules)]
-        by_net = {net: [one for one in found if one.net == net] for pair in pairs for net in pair}
+        by_net = {net: [one for one in found if one.net in cell.drain_nets.get(net, {net})] for pair in pairs for net in pair}
         for a, b in pairs:
             for number, (one, other) in enumerate(itertools.product(by_net[a], by_net[b])):
                 need = horizontal_need(one, other, spacing)

@@ -86,7 +86,8 @@ TEMPLATE = {
     }),
     "cells": ("cells", "Cells", {
         "activ_to_side": ("um", "least space from a cell side to its Activ, pSD.c towards a tap or fill cell, which carries no pMOS pSD"),
-        "free_tracks_over_contacted_column": ("", "free Metal1 tracks over a contacted column, the placer's cut capacity"),
+        "free_tracks_over_contacted_column": ("", "free Metal1 tracks over a contacted column"),
+        "metal2_rows_for_crossing": ("", "Metal2 rows that a net crossing a column boundary may take; with the free Metal1 tracks, the placer's cut capacity"),
         "reference_flop": ("", "the kit's flop that the placement report and the datasheets compare each flop with"),
     }),
     "placement": ("placement", "Placement (CP-SAT)", {

@@ -11,10 +11,13 @@ KLayout scripts, never by the placement model alone.
 Status
 ------
 
-Neither the measurement ``basalt.measure.spacing`` nor the deck ``tech/hardening.drc`` is
-built yet. Until they are, the specification rows that they feed (``dice_spacing``,
-``spacing_model`` and ``rings``) have no value and fail, and each stands in
-``signoff/pending`` with its reason.
+The measurement ``basalt.measure.spacing`` is built and tested on drawn test cases in
+``tests/test_measure_spacing.py``. The placer keeps HR.1 as a hard constraint under the same
+definition of a drain diffusion. No DICE flop is drawn yet, because the router does not yet
+converge on the placed hb_dff_dice_x1, so the ``spacing_dice`` bench has no cell to measure.
+The deck ``tech/hardening.drc`` is not built yet. Until both are, the specification rows that
+they feed (``dice_spacing``, ``spacing_model`` and ``rings``) have no value and fail, and each
+stands in ``signoff/pending`` with its reason.
 
 HR.1 node-pair spacing
 ----------------------

@@ -79,7 +79,8 @@ def test_capacity_below_least_cut_refused():
 
 def test_capacity_defaults_to_template():
     cell, rules = load(None, "hb_dff_c2mos_x1")
-    assert place.place(cell, rules) == place.place(cell, rules, capacity=rules.cells.free_tracks_over_contacted_column)
+    capacity = rules.cells.free_tracks_over_contacted_column + rules.cells.metal2_rows_for_crossing
+    assert place.place(cell, rules) == place.place(cell, rules, capacity=capacity)
 
 
 # sensitive pairs in the description

@@ -10,8 +10,8 @@ module hb_dff_c2mos_x1 (D, CLK, Q);
   assign Q = IQ;
 
   specify
-    (posedge CLK => (Q +: D)) = (0.2983, 0.3566);
-    $hold(posedge CLK, D, 0.0476);
-    $setup(D, posedge CLK, 0.0724);
+    (posedge CLK => (Q +: D)) = (0.3045, 0.3541);
+    $hold(posedge CLK, D, 0.0451);
+    $setup(D, posedge CLK, 0.0736);
   endspecify
 endmodule
