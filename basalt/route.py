@@ -37,10 +37,9 @@ class Grid:
         self.spacing = {"Metal1": nm(r.metal1_space), "Metal2": nm(r.metal2_space), "Via1": nm(r.via1_space)}
         terminals = {shape.box.left + self.m1_half for shape in drawing.on("Metal1")
                      if shape.net not in SUPPLIES and shape.box.right - shape.box.left == 2 * self.m1_half}
-        self.columns = sorted(terminals | set(self.m2_columns))
 
         # in-cell Metal2 is under OBS, so it may also run over a terminal's own column, off the block's tracks
-        self.inner_columns = self.columns
+        self.columns = sorted(terminals | set(self.m2_columns))
 
     def via(self, x, y, turn=(False, False)):
         """A Via1 with its Metal1 pad long in x and its Metal2 pad long in y, or either pad turned."""
@@ -109,13 +108,13 @@ class Router:
                 resources.add(run)
                 self.link(("m1", left, y), ("m1", right, y), run, right - left)
 
-        # short Metal1 rises join a gate stub to the tracks between the two gate-contact bands
+        # metal1 rises let a gate stub or a diffusion strip reach the next track
         for x in g.columns:
             for low, high in zip(g.m1_tracks, g.m1_tracks[1:]):
                 rise = ("m1 rise", x, low, high)
                 resources.add(rise)
                 self.link(("m1", x, low), ("m1", x, high), rise, 2 * (high - low))
-        for x in g.inner_columns:
+        for x in g.columns:
             for y in g.m2_rows:
                 resources.add(("m2", x, y))
             for low, high in zip(g.m2_rows, g.m2_rows[1:]):
@@ -130,7 +129,7 @@ class Router:
                 if x in g.m2_columns:
                     resources.add(("access", x, y))
         for y in g.m2_rows:
-            for left, right in zip(g.inner_columns, g.inner_columns[1:]):
+            for left, right in zip(g.columns, g.columns[1:]):
                 run = ("m2 run", left, right, y)
                 resources.add(run)
                 self.link(("m2", left, y), ("m2", right, y), run, 3 * (right - left))
@@ -206,7 +205,7 @@ class Router:
         others |= {holder for other in self.hard[resource] for holder in self.held[other]}
         return length * (1 + self.history[resource]) * (1 + self.pressure * len(others))
 
-    def search(self, net, sources, targets, finish=None):
+    def search(self, net, sources, targets):
         queue = [(0, node) for node in sorted(sources)]
         heapq.heapify(queue)
         best = {node: 0 for node in sources}
