@@ -63,6 +63,14 @@ class Cell:
     drain_nets: dict = dataclasses.field(default_factory=dict)  # node: the nets of its drain diffusion (HR.1)
 
 
+def library(path=ROOT / "signoff" / "hb.toml"):
+    """The [library] cells of the sign-off configuration."""
+    names = load_toml(path).get("library", {}).get("cells")
+    if not names:
+        raise BasaltError(f"{path} lists no [library] cells")
+    return names
+
+
 def source_paths(name, folder=None):
     folder = Path(folder or ROOT / "cells")
     return folder / f"{name}.spice", folder / f"{name}.toml"

@@ -10,7 +10,7 @@ from pathlib import Path
 
 from . import cell as cells
 from . import liberty_writer, ngspice, schematic, views
-from .template import ROOT, BasaltError, load_toml, read_text
+from .template import ROOT, BasaltError, read_text
 
 COMMAND = "python -m basalt.characterise"
 CONFIG = ROOT / "signoff" / "hb.toml"
@@ -151,30 +151,13 @@ def drive(name):
     return int(found[1])
 
 
-def lef_area(name):
-    path = ROOT / "lef" / f"{name}.lef"
-    if not path.is_file():
-        raise BasaltError(f"{ngspice.shown(path)} is missing")
-    found = re.search(r"^\s*SIZE (\S+) BY (\S+) ;", read_text(path), re.M)
-    if not found:
-        raise BasaltError(f"{ngspice.shown(path)} has no SIZE")
-    return float(found[1]) * float(found[2])
-
-
-def library_cells(path=CONFIG):
-    names = load_toml(path).get("library", {}).get("cells")
-    if not names:
-        raise BasaltError(f"{ngspice.shown(path)} lists no [library] cells")
-    return names
-
-
 def library_target(name, netlists):
     cell = cells.load(name)
     path = Path(netlists) / f"{name}.spice"
     ports, nets = read_netlist(path, name)
     if sorted(ports) != sorted(cell.schematic.ports):
         raise BasaltError(f"{ngspice.shown(path)} has the ports {' '.join(ports)}, and the schematic {' '.join(cell.schematic.ports)}")
-    return Target(name, cell.kind, path, ports, nets, cell.pins, cell.description.get("ff"), {}, lef_area(name),
+    return Target(name, cell.kind, path, ports, nets, cell.pins, cell.description.get("ff"), {}, views.lef_area(ROOT / "lef" / f"{name}.lef", name),
                   drive(name) if cell.kind == "logic" else 1)
 
 
@@ -953,7 +936,7 @@ def main(argv=None):
     try:
         corners = ngspice.selected(args.corners)
         ngspice.check_kit(corners)
-        names = args.cells or [*library_cells(), REFERENCE]
+        names = args.cells or [*cells.library(CONFIG), REFERENCE]
         targets = [reference_target(args.netlists) if name == REFERENCE else library_target(name, args.netlists) for name in names]
         figures, runs = characterise(targets, corners, args.out, args.jobs, args.most_steps)
         written = write(figures, corners, args.out, COMMAND)

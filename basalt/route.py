@@ -201,9 +201,12 @@ class Router:
     def cost(self, resource, net, length):
         if not self.allowed(resource, net):
             return None
+        return length * (1 + self.history[resource]) * (1 + self.pressure * len(self.rivals(resource, net)))
+
+    def rivals(self, resource, net):
+        """Nets that hold the resource or one within spacing of it, and any net, this one too, behind a hard conflict."""
         others = {holder for other in self.conflicts[resource] | {resource} for holder in self.held[other] if holder != net}
-        others |= {holder for other in self.hard[resource] for holder in self.held[other]}
-        return length * (1 + self.history[resource]) * (1 + self.pressure * len(others))
+        return others | {holder for other in self.hard[resource] for holder in self.held[other]}
 
     def search(self, net, sources, targets):
         queue = [(0, node) for node in sorted(sources)]
@@ -291,11 +294,7 @@ class Router:
     def clashes(self, routes):
         found = set()
         for net, used in routes.items():
-            for resource in used:
-                others = {holder for other in self.conflicts[resource] | {resource} for holder in self.held[other] if holder != net}
-                others |= {holder for other in self.hard[resource] for holder in self.held[other]}
-                if others:
-                    found.add(resource)
+            found |= {resource for resource in used if self.rivals(resource, net)}
         return found
 
 

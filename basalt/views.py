@@ -1,4 +1,5 @@
 import re
+from pathlib import Path
 
 import klayout.db as db
 
@@ -129,15 +130,19 @@ def verilog(cell, command, specify=()):
     return "\n".join(lines)
 
 
-def kit_area(name):
-    """Area in um2 of a kit cell, from the kit's LEF."""
-    path = ngspice.kit_root() / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_stdcell.lef"
+def lef_area(path, name):
+    """Area in um2 of MACRO name, from its SIZE in a LEF file."""
+    path = Path(path)
     if not path.is_file():
-        raise BasaltError(f"the kit's {path} is missing")
+        raise BasaltError(f"{path} is missing")
     found = re.search(rf"^MACRO {re.escape(name)}\n(?:.*\n)*?\s*SIZE (\S+) BY (\S+) ;", path.read_text(), re.M)
     if not found:
-        raise BasaltError(f"the kit's LEF has no MACRO {name} with a SIZE")
+        raise BasaltError(f"{path} has no MACRO {name} with a SIZE")
     return float(found[1]) * float(found[2])
+
+
+def kit_area(name):
+    return lef_area(ngspice.kit_root() / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_stdcell.lef", name)
 
 
 def placement_report(cell, placement, drawing, command, reference=None):

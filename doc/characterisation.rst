@@ -94,7 +94,8 @@ The hang guard of ``basalt/ngspice.py`` applies, and reaching it fails the run.
 
 hb_inv_x2 takes 9 runs a corner, hb_dff_c2mos_x1 and sg13g2_dfrbp_1 about 60 each. The whole
 library with the kit flop at the four corners takes 524 runs and about 150 s on 8 cores,
-about 17 minutes of processor time, two thirds of it in the searches.
+about 17 minutes of processor time, two thirds of it in the searches, as the last line of
+``python -m basalt.characterise`` in ``make`` and in the CI log gives them.
 
 Every step of a transient lasts 1.5 ns, plus twice the input's ramp, plus 40 ns per pF of
 load. Every output must end each step within 2 % of the rail that the cell's function gives,

@@ -263,7 +263,7 @@ def figures(results, grid):
 
 
 def default_cells(folder):
-    names = load_toml(LIBRARY).get("library", {}).get("cells", [])
+    names = cells.library(LIBRARY)
     chosen = [name for name in names if load_toml(cells.source_paths(name, folder)[1]).get("sensitive_pairs")]
     if not chosen:
         raise BasaltError(f"no cell of the library in {LIBRARY.relative_to(ROOT)} has sensitive_pairs, so there is nothing to measure")
