@@ -103,20 +103,20 @@ Place and route
      - Place and route (s)
      - Setup and hold slack, typical (ns)
    * - hb_sr8_c2mos
-     - 63.84 by 25.20
+     - 71.04 by 25.20
      - 0
-     - 18
-     - 0.503, 0.114
+     - 13
+     - 0.534, 0.078
    * - hb_sr8_dice
      - 132.48 by 25.20
      - 0
-     - 62
+     - 40
      - 0.588, 0.164
    * - hb_showcase
-     - 55.20 by 25.20
+     - 57.12 by 25.20
      - 0
-     - 66
-     - 0.688, 0.144
+     - 45
+     - 0.682, 0.137
 
 Most of the routing time of the two blocks with DICE flops goes into the router's pin access
 analysis of hb_dff_dice_x1. signoff's routed check passes on hb_showcase with every row cell
@@ -172,10 +172,11 @@ The last line searches the reference chain described below.
 Results
 -------
 
-The figures below come from ``signoff sim`` of the benches rate_c2mos, rate_dice,
-power_sr8_c2mos and power_sr8_dice on the extracted blocks, and from the reference command
-above. Each rate is the highest passing clock of its search, and the next trial above it
-failed about 3% higher.
+The rates of both blocks below come from the benches rate_c2mos and rate_dice in
+``signoff run signoff/hb.toml`` on the build with the resized hb_dff_c2mos_x1, and the power
+of both from the power command above at each corner on the same build. The kit's figures
+come from the reference command above. Each rate is the highest passing clock of its search, and the next trial
+above it failed about 3% higher.
 
 .. list-table:: Highest shift rate (MHz) and supply power at 200 MHz (uW)
    :header-rows: 1
@@ -188,30 +189,32 @@ failed about 3% higher.
      - hb_sr8_dice power
      - sg13g2_dfrbp_1 power
    * - typ_1p20V_25C
-     - 2120
+     - 2329
      - 1619
      - 2906
-     - 66.8
+     - 83.9
      - 126.0
      - 47.6
    * - slow_1p08V_125C
-     - 1316
+     - 1466
      - 998
      - 1758
-     - 53.7
+     - 67.3
      - 101.3
      - 38.4
    * - slow_1p08V_m40C
-     - 1317
+     - 1449
      - 989
      - 1648
-     - 54.1
+     - 67.8
      - 101.9
      - 38.4
 
 The specification asks for at least 1000 MHz of hb_sr8_c2mos and 800 MHz of hb_sr8_dice at
-these three corners. The hand figure of the power bench is 67.6 uW for hb_sr8_c2mos and
-136.2 uW for hb_sr8_dice at the typical corner, 1.2% and 8% above the simulated power.
+these three corners. The hand figure of the power bench is 84.0 uW for hb_sr8_c2mos and
+136.2 uW for hb_sr8_dice at the typical corner, within 0.1% and 8% above the simulated power.
+hb_sr8_c2mos draws about a quarter more power than before its flop was resized for speed,
+since the larger clock inverters of every flop switch on each cycle.
 
 The sg13g2_dfrbp_1 chain is a reference with ideal wiring. It is the kit's flop from its
 extracted cell netlist, eight in a chain with ideal wires, clocked straight from the source

@@ -422,3 +422,59 @@ maximal deck on rows it assembled. Its faults are below.
      - Not fixed. OpenROAD fills each gap largest cell first, so a flow with hb_fill4 in
        ``fill.cells`` leaves at most one hb_fill2 and one hb_fill1 in a gap.
      - Nothing checks it in the flow.
+
+Review of the faster C2MOS flop
+-------------------------------
+
+hb_dff_c2mos_x1 was resized for speed with its topology kept, and one fresh reviewer checked
+the change against the requirements of the speed work on a copy of the built project. It
+found the circuit sound. Hold at fast_1p32V_m40C, the area, the logic and arcs checks at four
+corners, the planted D and CLK swap and the blocks all passed. Its faults lay in views and
+figures left from the old flop.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 28 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - ``signoff run signoff/hb.toml --only rebuilt`` failed, because the committed datasheet
+       still gave the old flop's area, clock capacitance, hold, clock to Q and leakage.
+     - high
+     - ``make docs`` rebuilt the datasheets, and they are committed with the cell.
+     - CI signoff check ``rebuilt``.
+   * - S2
+     - The constraints of hb_sr8_c2mos and hb_showcase still carried the old flop's Liberty
+       figures. With the corrected minimum input delay, OpenSTA gave the routed hb_sr8_c2mos
+       0.078 ns of hold slack instead of 0.100 ns.
+     - medium
+     - Both constraint files take the five figures of the new typical Liberty.
+     - ``test_block_constraints_follow_the_typical_liberty`` in ``tests/test_flow.py``, for
+       all three blocks.
+   * - S3
+     - The Device study, the Blocks document, the committed chain table and the speed rows
+       of ``signoff/pending`` still gave the old flop's size and rates.
+     - medium
+     - The chain bench, the block benches and the upset bench were run again on the new
+       cell, and each figure names its run.
+     - ``test_device_study_quotes_the_committed_size_of_the_c2mos_flop`` in
+       ``tests/test_views.py`` and ``test_committed_table_has_every_flop_at_every_corner``
+       in ``tests/test_cell_chain.py``.
+   * - S4
+     - Nothing checked the widths of the hand estimate's path against the schematic. With the
+       old widths, the simulated clock to Q was 0.674 of the hand figure, just inside the
+       bench's bound of 1/1.5.
+     - low
+     - Each stage of the path is traced in the schematic, from its node to the rail through
+       the devices that the stage before switches on, and their widths are compared.
+     - ``test_fall_path_names_the_devices_that_drive_each_node`` in
+       ``tests/test_cell_chain.py``.
+
+The reviewer also noted two effects that are not faults. The clock input of the flop grew from
+3.2 fF to 4.4 fF at the typical corner, against 3.3 fF for sg13g2_dfrbp_1, so a clock net
+of eight flops sees a slower edge. The leakage grew by about 40 % and stays below the kit
+flop's.

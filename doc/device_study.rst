@@ -434,16 +434,16 @@ flop's tolerance of clock overlap that the paper names.
      - pMOS W (um)
      - Devices
    * - clock inverters, CLK to CLKB and CLKB to CLKI
-     - 0.46
-     - 0.83
+     - 0.92
+     - 1.20
      - 4
    * - I1 and I2, clock and data device in series
-     - 0.64
-     - 1.15
+     - 0.80
+     - 1.20
      - 8
    * - forward inverters, X to XF and OUT to OF
-     - 0.30
-     - 0.55
+     - 0.64
+     - 1.15
      - 4
    * - clocked feedback inverters, in series
      - 0.30
@@ -454,15 +454,21 @@ flop's tolerance of clock overlap that the paper names.
      - 1.15
      - 2
 
-The sizes follow from the study in three steps.
+The sizes follow from the study and from the extracted chain below.
 
 - Every length is 0.13 um, as decided above.
-- Every pMOS is about 1.8 times as wide as its nMOS, the ratio of equal drive in the sizing
-  table.
-- The forward and feedback inverters only hold a node, so their nMOS has the least width
-  that takes one diffusion contact. I1, I2 and the output inverter drive the next stage and
-  the flop's load, and the clock inverters drive four clock gates each. All fingers lie
-  within the template's widest nMOS and pMOS fingers.
+- The clocked feedback inverters only hold a node, so their nMOS has the least width that
+  takes one diffusion contact, and their pMOS is about 1.8 times as wide, the ratio of equal
+  drive in the sizing table.
+- CLKB drives six gates and CLKI four, besides their wiring, and the two clock inverters
+  are the first two of the five stages from CLK to Q. They take the template's widest fingers, 0.92 um
+  nMOS and 1.20 um pMOS.
+- I1 and I2 drive through two devices in series. Their pMOS takes the widest finger and
+  their nMOS 0.80 um, so that the series pair still drives about as much as the forward
+  inverters.
+- The forward inverter OF drives the output inverter and the slave's feedback, and has the
+  output inverter's size, so that it sees a fanout of about one. XF is sized like OF, so that
+  the two latches stay alike.
 
 The storage nodes are X, XF, OUT and OF. The schematic is ``cells/hb_dff_c2mos_x1.spice``
 and its stacks are listed in ``cells/hb_dff_c2mos_x1.toml``.
@@ -470,13 +476,16 @@ and its stacks are listed in ``cells/hb_dff_c2mos_x1.toml``.
 Layout
 ~~~~~~
 
-``python -m basalt.generate hb_dff_c2mos_x1`` places the nine stacks in two CP-SAT stages,
-routes the cell on Metal1 and Metal2 and labels the four storage nodes on Metal1. Its
-placement report, committed as ``doc/runs/hb_dff_c2mos_x1.placement.txt``, gives the order,
-the shared diffusions, the cut at every stack boundary and the solver's conflicts in both
-stages. The cell is 9.6 um by 5.04 um, 48.38 um2, which is 0.92 of the 52.62 um2 of the
-kit's sg13g2_dfrbp_1 as its LEF gives it. The kit cell also has a reset and a QN output,
-which hb_dff_c2mos_x1 does not.
+``python -m basalt.generate hb_dff_c2mos_x1`` places the nine stacks in the order of the
+cell description, routes the cell on Metal1 and Metal2 and labels the four storage nodes on
+Metal1. The output inverter stands at the left, then the slave's forward and feedback
+inverters, the two clock inverters in the middle between I2 and I1, and the master's
+feedback and forward inverters at the right, so that CLKB and CLKI reach both write stages
+over short wires. Its placement report, committed as
+``doc/runs/hb_dff_c2mos_x1.placement.txt``, gives the order, the shared diffusions, the cut
+at every stack boundary and the solver's conflicts. The cell is 11.04 um by 5.04 um,
+55.64 um2, which is 1.06 times the 52.62 um2 of the kit's sg13g2_dfrbp_1 as its LEF gives
+it. The kit cell also has a reset and a QN output, which hb_dff_c2mos_x1 does not.
 
 Chain of eight
 ~~~~~~~~~~~~~~
@@ -501,33 +510,35 @@ part of that margin, which the rate benches on extracted blocks measure.
 
 The schematic chain omits the drawn diffusion and all wiring. Its devices carry no diffusion
 areas, so the kit's device model gives each drain and source a diffusion of its own, 0.34 um
-long, in place of the drawn one, which is often shared and smaller. The 15.3 fF of wiring
+long, in place of the drawn one, which is often shared and smaller. The 18.1 fF of wiring
 capacitors in the extracted hb_dff_c2mos_x1 are missing altogether, so the schematic chain is
 faster than the drawn cell. The chain of extracted cells below gives the drawn figures.
 
 Chain of extracted cells
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-``benches/cell_chain.py`` chains eight hb_dff_c2mos_x1 and, in the same run, eight of the
-kit's sg13g2_dfrbp_1, each from the netlist that ``signoff extract`` writes. A ninth flop of
-the same cell loads the last Q, and the clock reaches all nine through two extracted
-hb_inv_x2, as in the shift register blocks. The wires between the cells are ideal.
-hb_dff_c2mos_x1 starts storing 0 by ``.ic`` on its four storage nodes, at the levels that a
-write on its schematic gives, and sg13g2_dfrbp_1 by RESET_B, held low for the first 10 ps.
+``benches/cell_chain.py`` chains eight of each of the library's flops, hb_dff_c2mos_x1 and
+hb_dff_dice_x1, and in the same run eight of the kit's sg13g2_dfrbp_1, each from the netlist
+that ``signoff extract`` writes. A ninth flop of the same cell loads the last Q, and the clock
+reaches all nine through two extracted hb_inv_x2, as in the shift register blocks. The wires
+between the cells are ideal. The library's flops start storing 0 by ``.ic`` on their storage
+nodes, at the levels that a write on their schematic gives, and sg13g2_dfrbp_1 by RESET_B,
+held low for the first 10 ps.
 
-Both chains use the criterion and the search of the rate benches on extracted blocks. The
+All chains use the criterion and the search of the rate benches on extracted blocks. The
 bracket runs from 0.5 to 2 times the inverse of clock to Q plus setup in the Liberty of that
-corner, the library's for hb_dff_c2mos_x1 and the kit's for sg13g2_dfrbp_1. The kit has no
+corner, the library's for its own flops and the kit's for sg13g2_dfrbp_1. The kit has no
 Liberty at slow_1p08V_m40C, so its bracket there comes from slow_1p08V_125C. Both ends are
 checked, and three rounds of three clocks narrow the bracket to 1/64 of its width, about 2 %
 of the estimate. Each ngspice run has one thread.
 
-The ratio is the rate of hb_dff_c2mos_x1 over that of sg13g2_dfrbp_1. The hold table takes
-the least of the 16 clock-to-Q delays of the eight flops at 1000 MHz, from the clock at the
+The ratio is the rate of each chain over that of sg13g2_dfrbp_1 at the same corner. The
+hold table takes, for each of the library's flops, the least of the 16 clock-to-Q delays of
+the eight flops at 1000 MHz, from the clock at the
 flops to Q, each at VDD/2, and compares it with the hold time of the fast Liberty at 50 ps
 ramps. The margin is what remains when the flop drives the next one on the same clock.
 
-The hand table checks the falling clock to Q, the path through five stages: the two clock
+The hand table checks the falling clock to Q of hb_dff_c2mos_x1, the path through five stages: the two clock
 inverters, the slave stage, the forward inverter to OF and the output inverter. The load of
 each node is read from the extracted netlist: its wiring capacitors as if grounded, the gates
 it drives at the gate capacitance per width of hb_inv_x2's Liberty, and the junctions of its
@@ -538,15 +549,72 @@ halved for the series pair of the slave stage. Each stage takes its load times V
 drive. The bench fails when the simulated delay of the fourth flop lies outside 1/1.5 to 1.5
 times the sum, which catches a factor of 2 either way.
 
-``python3 benches/cell_chain.py --folder /tmp/chain_work/run --table doc/runs/cell_chain.rst``
-made the tables in a little over three minutes on three cores, with 22 rate transients a
-corner.
+``python3 benches/cell_chain.py --jobs 4 --folder /tmp/chain_work/run --table
+doc/runs/cell_chain.rst`` made the tables in five and a half minutes on four cores, with 11
+rate transients a chain and corner. D changes one slew, 20 ps, after each falling clock
+edge. Where both ramps began at the same instant, ngspice stopped on the DICE chain with too
+small a timestep.
 
 .. include:: runs/cell_chain.rst
 
-hb_dff_c2mos_x1 reaches 0.81 to 0.85 of the kit flop's rate, short of the 1.0 that the
-library aims at. Its falling clock to Q at the typical corner is the sum of five stages of 30
-to 86 ps each by hand, and the simulation agrees within 1 %. Hold is safe at the fast corner,
-with about 150 ps to spare. The gap lies in the circuit and not in the wiring, since the drawn
-flop carries less wiring capacitance than the kit's. The faster clock and output structure
-that would close it is not built yet, and ``signoff/pending`` names the ratio of each corner.
+hb_dff_c2mos_x1 reaches 0.92 to 0.97 of the kit flop's rate, short of the 1.0 that the
+library aims at, and ``signoff/pending`` names the ratio of each corner. Its falling clock to
+Q at the typical corner is the sum of five stages of 39 to 64 ps each by hand, and the
+simulation lies 6 % above it. Hold is safe at the fast corner, with about 150 ps to spare for
+hb_dff_c2mos_x1 and about 180 ps for hb_dff_dice_x1.
+
+Speed of the C2MOS flop
+~~~~~~~~~~~~~~~~~~~~~~~
+
+Before it was resized, hb_dff_c2mos_x1 reached 0.81 to 0.85 of the kit flop's rate in this
+bench, with 2306 MHz at the typical corner, and its falling clock to Q was 328 ps. By hand
+the two clock inverters and the forward inverter to OF took 86, 66 and 86 ps, more than the
+slave stage. The present sizes double the clock inverters to the template's widest fingers,
+give I1 and I2 0.80 um and 1.20 um, and make both forward inverters as large as the output
+inverter, so that OF drives a fanout of about one. The falling clock to Q fell to 282 ps and
+the rate rose to 2618 MHz. The cell grew from 9.6 um to 11.04 um wide, and its clock input
+from 3.2 fF to 4.4 fF at the typical corner.
+
+Three changes of the structure were tried first, each on an extracted copy of the cell in a
+scratch build and with this bench at the typical corner, and none was kept.
+
+.. list-table:: Structure changes of hb_dff_c2mos_x1 at typ_1p20V_25C, not kept
+   :header-rows: 1
+
+   * - Change
+     - Passes (MHz)
+   * - the cell as it was then
+     - 2306
+   * - Q through one inverter from OUT, I2 taking XF and clocked from CLK and CLKB
+     - 2244
+   * - the same, with CLKB's inverter and the write pMOS larger
+     - 2120
+   * - I2 clocked from CLK and CLKB, with CLKB's inverter, I2's pMOS and OF larger
+     - 2059
+
+Each was slower than the cell it started from. Clocking I2 from CLK does not speed up a
+rising OUT, whose pull-up still waits for CLKB to fall, and it puts two more gates on the
+clock input. Taking Q from OUT saves a stage after the clock, but I2 must then take XF to keep
+Q's sense, which puts the forward inverter between D and the slave.
+
+The gap that remains lies in the slave stage. The paper's structure writes OUT through a
+clocked inverter, a clock device and a data device in series, and so needs twice the width of
+a single device for the same drive. sg13g2_dfrbp_1 writes its slave through a transmission
+gate from an inverter, with one device in series, as its netlist in the kit shows. The drawn
+cell now carries 18.1 fF of wiring capacitors against 16.6 fF in the kit flop, since the
+wider devices lengthen its wires.
+
+The DICE flop
+~~~~~~~~~~~~~
+
+The same changes were tried on hb_dff_dice_x1 in scratch builds, and only the clock inverters
+fit. With the write inverters at 0.80 um and 1.20 um as well, or also the guard gate at
+0.64 um and 1.15 um, the cell did not route within the template's widest untapped cell of
+23 um. The router asked for a widening to 23.04 um or ran past 40 minutes, also with one
+track less inserted space in the master latch. With the guard gate alone it ran for an hour
+and was stopped. The clock inverters alone, at the template's
+widest fingers, routed at 22.08 um with one track less space after the stage of A1. In this
+bench, on that cell's extracted netlist, the DICE chain passed at the same 1792 MHz at the
+typical corner and at 1131 MHz against 1104 MHz at slow_1p08V_125C, one step of the search.
+That gain was not worth the larger clock load, so hb_dff_dice_x1 keeps its sizes. The rest of
+the change waits for cells wider than 23 um, and ``signoff/pending`` names it.

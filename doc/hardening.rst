@@ -205,7 +205,9 @@ depend on the pair spacing beside them.
      - 1000
 
 The C2MOS flop upsets well below the ceiling at every node. Its least critical charge is on
-OUT, the slave's held node, with 1 stored.
+the nodes that the clocked inverters write, OUT with 1 stored at the typical corner and X
+with 0 stored at the slow hot corner. XF and OF, driven by the forward inverters, need 2.4
+to 3.4 times the charge of X and OUT in the same latch.
 
 .. list-table:: Critical charge of hb_dff_c2mos_x1 (fC), not gated
    :header-rows: 1
@@ -217,22 +219,22 @@ OUT, the slave's held node, with 1 stored.
      - slow hot, stores 0
      - slow hot, stores 1
    * - X
-     - 16.2
-     - 17.8
-     - 12.6
-     - 13.2
+     - 15.8
+     - 17.5
+     - 12.0
+     - 12.7
    * - XF
-     - 22.5
-     - 22.0
-     - 15.5
-     - 16.1
+     - 44.5
+     - 42.4
+     - 29.9
+     - 30.5
    * - OUT
-     - 16.9
-     - 15.4
-     - 12.5
-     - 11.9
-   * - OF
-     - 23.9
-     - 25.4
      - 17.4
-     - 17.3
+     - 15.7
+     - 12.7
+     - 12.1
+   * - OF
+     - 48.6
+     - 53.2
+     - 35.4
+     - 36.1

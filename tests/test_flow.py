@@ -8,6 +8,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from basalt import liberty_reader
 from flow import build_block, merge_gds, taps
 
 REPO = Path(__file__).resolve().parent.parent
@@ -191,3 +192,52 @@ def test_flow_refuses_too_few_gaps(tmp_path):
     assert done.returncode == 1, done.stdout + done.stderr
     assert re.search(r"^FLOW FAIL: 8 cells are wider than half the room between taps and each needs a gap of its own, "
                      r"but only 6 of the 12 row gaps hold a cell of 22\.56 um", done.stdout, re.M), done.stdout
+
+
+# block constraints against the typical liberty
+
+DRIVERS = {"hb_sr8_c2mos": "hb_dff_c2mos_x1", "hb_showcase": "hb_dff_c2mos_x1", "hb_sr8_dice": "hb_dff_dice_x1"}
+NUMBER = r"(-?[0-9.]+)"
+
+
+def flop_arc(library, flop, pin, kind):
+    found = [timing for timing in library.one("cell", flop).one("pin", pin).all("timing") if timing.attributes.get("timing_type") == kind]
+    assert len(found) == 1
+    return found[0]
+
+
+def liberty_constraints(library, flop):
+    quick = {"input_net_transition": 0.01, "total_output_net_capacitance": 0.001}
+    typical = {"input_net_transition": 0.1, "total_output_net_capacitance": 0.015}
+    slews = {"related_pin_transition": 0.1, "constrained_pin_transition": 0.1}
+    delay = flop_arc(library, flop, "Q", "rising_edge")
+    setup = flop_arc(library, flop, "D", "setup_rising")
+    hold = flop_arc(library, flop, "D", "hold_rising")
+    return {
+        "-min": min(liberty_reader.at(library, delay.one(table), quick) for table in ("cell_rise", "cell_fall")),
+        "-max": max(liberty_reader.at(library, delay.one(table), typical) for table in ("cell_rise", "cell_fall")),
+        "load": float(library.one("cell", flop).one("pin", "D").attributes["capacitance"]),
+        "output -max": max(liberty_reader.at(library, setup.one(table), slews) for table in ("rise_constraint", "fall_constraint")),
+        "output -min": -max(liberty_reader.at(library, hold.one(table), slews) for table in ("rise_constraint", "fall_constraint")),
+    }
+
+
+def stated_constraints(text):
+    return {
+        "-min": float(re.search(rf"set_input_delay -clock clock -min {NUMBER}", text)[1]),
+        "-max": float(re.search(rf"set_input_delay -clock clock -max {NUMBER}", text)[1]),
+        "load": float(re.search(rf"set_load {NUMBER}", text)[1]),
+        "output -max": float(re.search(rf"set_output_delay -clock clock -max {NUMBER}", text)[1]),
+        "output -min": float(re.search(rf"set_output_delay -clock clock -min {NUMBER}", text)[1]),
+    }
+
+
+@pytest.mark.parametrize("block", DRIVERS)
+def test_block_constraints_follow_the_typical_liberty(block):
+    library = liberty_reader.read(REPO / "lib" / "hb_sg13g2_typ_1p20V_25C.lib")
+    expected = liberty_constraints(library, DRIVERS[block])
+    text = (REPO / "flow" / f"{block}.sdc").read_text()
+    assert f"-lib_cell {DRIVERS[block]} -pin Q" in text
+    found = stated_constraints(text)
+    for name, value in expected.items():
+        assert found[name] == pytest.approx(value, abs=0.0001 if name == "load" else 0.001), name

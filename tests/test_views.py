@@ -29,3 +29,10 @@ def test_library_lists_the_configured_cells(tmp_path):
     empty.write_text("[library]\ncells = []\n")
     with pytest.raises(BasaltError, match="lists no \\[library\\] cells"):
         cells.library(empty)
+
+
+def test_device_study_quotes_the_committed_size_of_the_c2mos_flop():
+    report = dict(line.split()[:2] for line in (ROOT / "doc" / "runs" / "hb_dff_c2mos_x1.placement.txt").read_text().splitlines()
+                  if line.startswith(("width_um", "area_um2")))
+    text = " ".join((ROOT / "doc" / "device_study.rst").read_text().split())
+    assert f"{float(report['width_um']):.2f} um by 5.04 um, {float(report['area_um2']):.2f} um2" in text

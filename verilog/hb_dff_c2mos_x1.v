@@ -10,8 +10,8 @@ module hb_dff_c2mos_x1 (D, CLK, Q);
   assign Q = IQ;
 
   specify
-    (posedge CLK => (Q +: D)) = (0.3168, 0.3682);
-    $hold(posedge CLK, D, 0.0439);
-    $setup(D, posedge CLK, 0.0736);
+    (posedge CLK => (Q +: D)) = (0.2903, 0.3092);
+    $hold(posedge CLK, D, 0.0235);
+    $setup(D, posedge CLK, 0.0755);
   endspecify
 endmodule
