@@ -295,16 +295,17 @@ to break it on copies of the project. Its faults, each shown with a case it ran,
      - Nets that touch at all fail.
      - ``test_nets_that_touch_fail``.
    * - R4
-     - With three rounds of negotiation, hb_dff_c2mos_x1 was widened to 10.08 um on a window
-       proved full, though it routes at 9.6 um. The proof holds only for the routing kept
-       left of the window.
+     - With three rounds of negotiation, hb_dff_c2mos_x1 as it was before its resize for
+       speed was widened to 10.08 um on a window proved full, though it routes at 9.6 um.
+       The proof holds only for the routing kept left of the window.
      - medium
      - A window is proved full only when the largest window that ends at the same column is
        infeasible too with its right side free, and a piece that leaves across a free right
        edge is not refused for its area. The proof still rests on the routing kept left of
        that larger window.
      - ``test_full_proof_frees_the_kept_left_before_widening`` stays in as a listed miss:
-       the case still widens.
+       the case still widens. The flop as it was then is kept for it as the case
+       ``tests/cases/c2mos_before_resize``.
    * - R5
      - Placing the stacks again cannot help a cell that keeps its listed order, and the
        placer's error named neither the cell nor the cause.

@@ -15,11 +15,7 @@ CASES = Path(__file__).resolve().parent / "cases"
 
 
 def route_case(case, rules):
-    return route_case_named("hb_case", CASES / case, rules)
-
-
-def route_case_named(name, folder, rules):
-    cell = cells.load(name, folder, rules)
+    cell = cells.load("hb_case", CASES / case, rules)
     placement = place.place(cell, rules)
     report = views.RoutingReport(cell)
     drawing, routed = generate.route_cell(cell, rules, placement, report)
@@ -48,7 +44,7 @@ def test_sweep_left_with_a_clash_places_again_with_a_lower_capacity(monkeypatch)
     monkeypatch.setattr(repair, "sweep", lambda *arguments, **keywords: repair.Sweep([], "conflict"))
     monkeypatch.setattr(place, "place", placed)
     rules = template()
-    cell = cells.load("hb_dff_c2mos_x1", None, rules)
+    cell = cells.load("hb_case", CASES / "c2mos_before_resize", rules)
     placement = place.place(cell, rules)
     lowered = min(placement.capacity, max(placement.cuts)) - 1
 
@@ -65,12 +61,13 @@ def test_cell_in_listed_order_is_not_placed_again(monkeypatch):
 
 
 @pytest.mark.xfail(strict=False, reason="a window is proved full only for the routing kept on its left; with three rounds "
-                   "of negotiation hb_dff_c2mos_x1 is widened to 10.08 um though it routes at 9.6 um (listed miss)")
+                   "of negotiation the C2MOS flop as it was before its resize is widened to 10.08 um though it routes at 9.6 um "
+                   "(listed miss)")
 def test_full_proof_frees_the_kept_left_before_widening(rules_with):
     # with three rounds of negotiation the sweep meets a window whose kept left leaves no room, while the cell
     # routes at its placed width
     rules = rules_with(rounds=3, patience=3)
-    _, placement, routed, _, report = route_case_named("hb_dff_c2mos_x1", None, rules)
+    _, placement, routed, _, report = route_case("c2mos_before_resize", rules)
     assert routed.cell_width == placement.cell_width, report
 
 
