@@ -450,8 +450,8 @@ figures left from the old flop.
      - CI signoff check ``rebuilt``.
    * - S2
      - The constraints of hb_sr8_c2mos and hb_showcase still carried the old flop's Liberty
-       figures. With the corrected minimum input delay, OpenSTA gave the routed hb_sr8_c2mos
-       0.078 ns of hold slack instead of 0.100 ns.
+       figures. With the corrected minimum input delay, ``flow.build_block hb_sr8_c2mos``
+       reports 0.078 ns of hold slack instead of 0.100 ns.
      - medium
      - Both constraint files take the five figures of the new typical Liberty.
      - ``test_block_constraints_follow_the_typical_liberty`` in ``tests/test_flow.py``, for
@@ -467,8 +467,8 @@ figures left from the old flop.
        in ``tests/test_cell_chain.py``.
    * - S4
      - Nothing checked the widths of the hand estimate's path against the schematic. With the
-       old widths, the simulated clock to Q was 0.674 of the hand figure, just inside the
-       bench's bound of 1/1.5.
+       old widths, the loads and currents of the committed hand table give 417.9 ps, and the
+       simulated 281.7 ps is 0.674 of that, just inside the bench's bound of 1/1.5.
      - low
      - Each stage of the path is traced in the schematic, from its node to the rail through
        the devices that the stage before switches on, and their widths are compared.

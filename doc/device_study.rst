@@ -566,8 +566,9 @@ hb_dff_c2mos_x1 and about 180 ps for hb_dff_dice_x1.
 Speed of the C2MOS flop
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-Before it was resized, hb_dff_c2mos_x1 reached 0.81 to 0.85 of the kit flop's rate in this
-bench, with 2306 MHz at the typical corner, and its falling clock to Q was 328 ps. By hand
+Before it was resized, hb_dff_c2mos_x1 reached 0.81 to 0.85 of the kit flop's rate in the
+table that this bench committed with the old cell, with 2306 MHz at the typical corner, and
+its falling clock to Q was 328 ps. By hand
 the two clock inverters and the forward inverter to OF took 86, 66 and 86 ps, more than the
 slave stage. The present sizes double the clock inverters to the template's widest fingers,
 give I1 and I2 0.80 um and 1.20 um, and make both forward inverters as large as the output
@@ -575,8 +576,10 @@ inverter, so that OF drives a fanout of about one. The falling clock to Q fell t
 the rate rose to 2618 MHz. The cell grew from 9.6 um to 11.04 um wide, and its clock input
 from 3.2 fF to 4.4 fF at the typical corner.
 
-Three changes of the structure were tried first, each on an extracted copy of the cell in a
-scratch build and with this bench at the typical corner, and none was kept.
+Three changes of the structure were tried first and none was kept. Each was generated and
+extracted in a scratch build, and ``python3 benches/cell_chain.py --corners typ_1p20V_25C``
+ran on it, in the bench's version before D was moved by one slew. The first row comes from
+the committed table of that version.
 
 .. list-table:: Structure changes of hb_dff_c2mos_x1 at typ_1p20V_25C, not kept
    :header-rows: 1
@@ -613,8 +616,10 @@ fit. With the write inverters at 0.80 um and 1.20 um as well, or also the guard 
 23 um. The router asked for a widening to 23.04 um or ran past 40 minutes, also with one
 track less inserted space in the master latch. With the guard gate alone it ran for an hour
 and was stopped. The clock inverters alone, at the template's
-widest fingers, routed at 22.08 um with one track less space after the stage of A1. In this
-bench, on that cell's extracted netlist, the DICE chain passed at the same 1792 MHz at the
-typical corner and at 1131 MHz against 1104 MHz at slow_1p08V_125C, one step of the search.
+widest fingers, routed at 22.08 um with one track less space after the stage of A1.
+``python3 benches/cell_chain.py --corners typ_1p20V_25C slow_1p08V_125C --flops
+hb_dff_dice_x1 --extracted FOLDER``, on that cell's extracted netlist, gave the DICE chain the
+same 1792 MHz at the typical corner and 1131 MHz at slow_1p08V_125C, against 1104 MHz in the
+table above, one step of the search.
 That gain was not worth the larger clock load, so hb_dff_dice_x1 keeps its sizes. The rest of
 the change waits for cells wider than 23 um, and ``signoff/pending`` names it.

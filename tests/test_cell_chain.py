@@ -137,7 +137,7 @@ def test_flop_deck_starts_nine_flops_at_zero_behind_two_buffers(tmp_path):
     assert "reset_b" not in deck
 
 
-def test_dice_deck_sets_all_eight_storage_nodes(tmp_path):
+def test_dice_deck_sets_all_eight_storage_nodes():
     target = cell_chain.flop("hb_dff_dice_x1")
     levels = {node.upper(): 0 for node in target.storage}
     deck = cell_chain.deck(target, cell_chain.clock_buffer(), levels, VDD, 2000.0)

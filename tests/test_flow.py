@@ -9,6 +9,7 @@ import klayout.db as db
 import pytest
 
 from basalt import liberty_reader
+from benches import cell_chain
 from flow import build_block, merge_gds, taps
 
 REPO = Path(__file__).resolve().parent.parent
@@ -200,25 +201,17 @@ DRIVERS = {"hb_sr8_c2mos": "hb_dff_c2mos_x1", "hb_showcase": "hb_dff_c2mos_x1", 
 NUMBER = r"(-?[0-9.]+)"
 
 
-def flop_arc(library, flop, pin, kind):
-    found = [timing for timing in library.one("cell", flop).one("pin", pin).all("timing") if timing.attributes.get("timing_type") == kind]
-    assert len(found) == 1
-    return found[0]
-
-
 def liberty_constraints(library, flop):
     quick = {"input_net_transition": 0.01, "total_output_net_capacitance": 0.001}
     typical = {"input_net_transition": 0.1, "total_output_net_capacitance": 0.015}
     slews = {"related_pin_transition": 0.1, "constrained_pin_transition": 0.1}
-    delay = flop_arc(library, flop, "Q", "rising_edge")
-    setup = flop_arc(library, flop, "D", "setup_rising")
-    hold = flop_arc(library, flop, "D", "hold_rising")
+    both = ("rise_constraint", "fall_constraint")
     return {
-        "-min": min(liberty_reader.at(library, delay.one(table), quick) for table in ("cell_rise", "cell_fall")),
-        "-max": max(liberty_reader.at(library, delay.one(table), typical) for table in ("cell_rise", "cell_fall")),
+        "-min": min(cell_chain.arc(library, flop, "Q", "rising_edge", (table,), quick) for table in ("cell_rise", "cell_fall")),
+        "-max": cell_chain.arc(library, flop, "Q", "rising_edge", ("cell_rise", "cell_fall"), typical),
         "load": float(library.one("cell", flop).one("pin", "D").attributes["capacitance"]),
-        "output -max": max(liberty_reader.at(library, setup.one(table), slews) for table in ("rise_constraint", "fall_constraint")),
-        "output -min": -max(liberty_reader.at(library, hold.one(table), slews) for table in ("rise_constraint", "fall_constraint")),
+        "output -max": cell_chain.arc(library, flop, "D", "setup_rising", both, slews),
+        "output -min": -cell_chain.arc(library, flop, "D", "hold_rising", both, slews),
     }
 
 
