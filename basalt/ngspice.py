@@ -161,8 +161,16 @@ def figures(text, expected, where):
     return found
 
 
+def cores():
+    """The cores that this process may run on, which taskset or a container's CPU set can hold below the machine's."""
+    try:
+        return len(os.sched_getaffinity(0)) or 1
+    except AttributeError:
+        return os.cpu_count() or 1
+
+
 def workers(jobs=None):
-    return max(1, min(jobs or os.cpu_count() or 1, os.cpu_count() or 1))
+    return max(1, min(jobs or cores(), cores()))
 
 
 def pool(jobs=None):

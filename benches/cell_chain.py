@@ -119,14 +119,10 @@ def deck(target, buffer, levels, vdd, mhz, measure=False):
     period = 1e-6 / mhz
     t0 = period
 
-    # D moves one slew after the falling clock edges, since ngspice stopped with too small a timestep on the DICE chain
-    # where both ramps began at the same instant
-    rise, fall = t0 - period / 2 + SLEW, t0 + period / 2 + SLEW
     seconds = shift_register.seconds
     lines = [f"* {STAGES} {target.name} clocked through {CLOCK_BUFFER}, a single 1 at {mhz:.1f} MHz", ".include corner.inc",
              f".include {target.netlist.resolve()}", f".include {buffer.path.resolve()}", f"vvdd vdd 0 {vdd:.6g}",
-             f"vclk clk 0 pulse(0 {vdd:.6g} {seconds(t0)} {seconds(SLEW)} {seconds(SLEW)} {seconds(period / 2 - SLEW)} {seconds(period)})",
-             f"vd d 0 pwl(0 0 {seconds(rise)} 0 {seconds(rise + SLEW)} {vdd:.6g} {seconds(fall)} {vdd:.6g} {seconds(fall + SLEW)} 0)"]
+             *shift_register.clock_and_data(vdd, period, t0)]
 
     # clock buffer
     for name, source, drain in (("xclock0", "clk", "clock_n"), ("xclock1", "clock_n", "clock")):

@@ -1,7 +1,6 @@
 import argparse
 import csv
 import math
-import os
 import sys
 from concurrent.futures import FIRST_EXCEPTION, wait
 from dataclasses import dataclass
@@ -180,7 +179,7 @@ def arguments(argv):
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "device_study")
     parser.add_argument("--corners", nargs="+", metavar="NAME")
     parser.add_argument("--models", type=Path, default=None)
-    parser.add_argument("--jobs", type=int, default=os.cpu_count())
+    parser.add_argument("--jobs", type=int, default=ngspice.cores())
     parser.add_argument("--tables", type=Path, default=None)
     parser.add_argument("--lengths", nargs="+", type=float, default=LENGTHS, metavar="UM")
     parser.add_argument("--decks", type=Path, default=DECKS)

@@ -126,16 +126,23 @@ def seconds(value):
     return f"{value:.12g}"
 
 
+def clock_and_data(vdd, period, t0):
+    """The clock, rising at t0, and a single 1 on D around it.
+    D moves one slew after the falling clock edges, since ngspice stopped with too small a timestep on the DICE chain
+    where both ramps began at the same instant."""
+    rise, fall = t0 - period / 2 + SLEW, t0 + period / 2 + SLEW
+    return [f"vclk clk 0 pulse(0 {vdd:.6g} {seconds(t0)} {seconds(SLEW)} {seconds(SLEW)} {seconds(period / 2 - SLEW)} {seconds(period)})",
+            f"vd d 0 pwl(0 0 {seconds(rise)} 0 {seconds(rise + SLEW)} {vdd:.6g} {seconds(fall)} {vdd:.6g} {seconds(fall + SLEW)} 0)"]
+
+
 def stimulus(block, vdd, period, t0, load):
     ports = {"D": "d", "CLK": "clk", "Q": "q", "VDD": "vdd", "VSS": "0"}
     unknown = [port for port in block.ports if port.upper() not in ports]
     if unknown:
         raise BasaltError(f"{block.name} has the ports {' '.join(unknown)}, which the bench does not drive")
-    rise, fall = t0 - period / 2, t0 + period / 2
     return [f".include {block.netlist.resolve()}",
             f"vvdd vdd 0 {vdd:.6g}",
-            f"vclk clk 0 pulse(0 {vdd:.6g} {seconds(t0)} {seconds(SLEW)} {seconds(SLEW)} {seconds(period / 2 - SLEW)} {seconds(period)})",
-            f"vd d 0 pwl(0 0 {seconds(rise)} 0 {seconds(rise + SLEW)} {vdd:.6g} {seconds(fall)} {vdd:.6g} {seconds(fall + SLEW)} 0)",
+            *clock_and_data(vdd, period, t0),
             f"xblock {' '.join(ports[port.upper()] for port in block.ports)} {block.name}",
             f"cload q 0 {load:.6g}"]
 

@@ -36,8 +36,13 @@ Shift rate
 ----------
 
 Every flop of the block starts storing 0, set by ``.ic`` on its labelled storage nodes, and a
-single 1 is clocked in. The capture edge counts as edge 1. A clock period passes when Q7 is 0
-after edge 7, 1 after edge 8 and 0 after edge 9. The search bracket comes from the Liberty
+single 1 is clocked in. D rises half a period before the capture edge and falls half a
+period after it, each ramp starting one input slew (20 ps) after the clock's falling edge. In
+the chain of extracted cells ngspice stopped with too small a timestep on the DICE flops where
+D and the clock began to ramp at the same instant. The routed hb_sr8_dice at
+slow_1p08V_m40C ran to a verdict at 600, 900, 1200 and 1500 MHz with both ramps together in
+a probe of this change, and the bench moves D all the same. The capture edge counts as edge
+1. A clock period passes when Q7 is 0 after edge 7, 1 after edge 8 and 0 after edge 9. The search bracket comes from the Liberty
 clock-to-Q plus setup at the corner, and both ends of the bracket are simulated first. A
 bracket whose fast end passes, or whose slow end fails, is an error. The search is a
 k-section with a fixed count of rounds, whose transients run in parallel, and the bench sets

@@ -54,7 +54,9 @@ Flow
 ----
 
 ``python3 -m flow.build_block BLOCK --out DIR`` runs the steps below and prints the time of
-each. It stops at the first step that fails.
+each. It stops at the first step that fails. The netlist and constraints are
+``blocks/BLOCK.v`` and ``flow/BLOCK.sdc`` unless ``--netlist`` and ``--sdc`` name others, and
+a missing one stops the flow before its first step.
 
 .. list-table::
    :header-rows: 1
@@ -79,11 +81,19 @@ each. It stops at the first step that fails.
        gives each instance its Verilog name, because Yosys numbers them
    * - timing
      - OpenSTA times the routed netlist with the SDC and parasitics estimated from the global
-       routes, and fails on negative setup or hold slack
+       routes, reports the paths from every input port that is neither a clock nor a supply,
+       and fails on negative setup or hold slack
 
 Rows, utilisation and placement density are set by the environment variables ``ROWS``,
 ``UTILISATION`` and ``PLACE_DENSITY`` of ``flow/block.tcl``. All three blocks use the defaults
-of 3 rows, a utilisation of 0.50 and a density of 0.70.
+of 3 rows and a utilisation of 0.50.
+
+The taps are placed before global placement, so the placer measures the utilisation on the
+core less the taps, which lies a few hundredths above ``UTILISATION``. The flow prints that
+figure and sets the density to the larger of 0.70 and the figure plus 0.05, rounded up to a
+hundredth. A ``PLACE_DENSITY`` below the figure stops the flow with both numbers, because the
+global placer would otherwise raise the density by itself (GPL-0302). The three blocks have
+about 0.53 and are placed at 0.70.
 
 An hb_dff_dice_x1 is 22.56 um wide and fills one gap between taps, so no two share a gap.
 Before placement the flow counts the cells wider than half the room and matches them with

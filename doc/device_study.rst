@@ -549,11 +549,11 @@ halved for the series pair of the slave stage. Each stage takes its load times V
 drive. The bench fails when the simulated delay of the fourth flop lies outside 1/1.5 to 1.5
 times the sum, which catches a factor of 2 either way.
 
-``python3 benches/cell_chain.py --jobs 4 --folder /tmp/chain_work/run --table
-doc/runs/cell_chain.rst`` made the tables in five and a half minutes on four cores, with 11
-rate transients a chain and corner. D changes one slew, 20 ps, after each falling clock
-edge. Where both ramps began at the same instant, ngspice stopped on the DICE chain with too
-small a timestep.
+``python3 benches/cell_chain.py --jobs 4 --folder build/cell_chain --table
+doc/runs/cell_chain.rst`` made the tables in six minutes on four cores, beside other jobs,
+with 11 rate transients a chain and corner. D changes one slew, 20 ps, after each falling
+clock edge. Where both ramps began at the same instant, ngspice stopped on the DICE chain
+with too small a timestep.
 
 .. include:: runs/cell_chain.rst
 

@@ -238,3 +238,31 @@ to 3.4 times the charge of X and OUT in the same latch.
      - 53.2
      - 35.4
      - 36.1
+
+Hand check of one critical charge
+---------------------------------
+
+The bench's critical charge is compared once with a hand calculation, on X of
+hb_dff_c2mos_x1 with 0 stored at typ_1p20V_25C. X then holds 1 while CLK is high, and the
+pMOS pair of the master's clocked feedback restores it. The hand model takes the node's
+capacitance from the extracted netlist (wiring, gates and drain junctions, as the hand
+estimate of clock to Q counts them) and the pair's current as the effective current of a
+0.55 um pMOS, halved for the two devices in series. X flips once the pulse has taken
+C VDD/2 more charge from it than the pair has put back.
+
+.. list-table:: Critical charge of X, 0 stored, typ_1p20V_25C
+   :header-rows: 1
+
+   * - Node capacitance (fF)
+     - Restoring current (uA)
+     - By hand (fC)
+     - Bench (fC)
+   * - 10.67
+     - 26.1
+     - 13.4
+     - 15.8
+
+The bench reads 1.18 times the hand figure. The test
+``tests/test_seu.py::test_critical_charge_against_a_hand_calculation`` made both figures on
+the extracted netlist of the build that this document describes, and fails outside a ratio of 1.5 either way, which catches a
+factor of 2, a pulse of the wrong sense or a node probed in the wrong phase.

@@ -204,8 +204,38 @@ add_pdn_connect -grid core -layers {Metal1 Metal4}
 pdngen
 lap floorplan
 
+# placement density
+# the taps are fixed before placement, so the global placer measures the utilisation on the core
+# less the taps, which lies above UTILISATION; a density below that would be raised by the placer itself
+set tap_area 0.0
+set movable_area 0.0
+foreach inst [$db_block getInsts] {
+  set master [$inst getMaster]
+  set area [expr {[ord::dbu_to_microns [$master getWidth]] * [ord::dbu_to_microns [$master getHeight]]}]
+  if {[$master getName] eq $tap_cell} {
+    set tap_area [expr {$tap_area + $area}]
+  } else {
+    set movable_area [expr {$movable_area + $area}]
+  }
+}
+set placed_utilisation [expr {$movable_area / ($core_width * $core_height - $tap_area)}]
+set least_density 0.70
+set density_margin 0.05
+if {[info exists ::env(PLACE_DENSITY)] && $::env(PLACE_DENSITY) ne ""} {
+  set density $::env(PLACE_DENSITY)
+  if {$density < $placed_utilisation} {
+    fail "PLACE_DENSITY $density is below the utilisation of [format %.3f $placed_utilisation] of the core less its taps; raise PLACE_DENSITY or lower UTILISATION"
+  }
+} else {
+  set density [expr {max($least_density, ceil(($placed_utilisation + $density_margin) * 100) / 100.0)}]
+}
+if {$density > 1.0} {
+  fail "a utilisation of [format %.3f $placed_utilisation] of the core less its taps leaves no density margin; lower UTILISATION"
+}
+puts "placement density [format %.2f $density] for a utilisation of [format %.3f $placed_utilisation] of the core less its taps"
+
 # placement
-global_placement -density [setting PLACE_DENSITY 0.70]
+global_placement -density $density
 detailed_placement
 check_placement -verbose
 filler_placement $fill_cells

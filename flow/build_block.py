@@ -29,13 +29,17 @@ def run(command, log, environment=None):
     return text
 
 
-def place_and_route(block, out):
+def netlist_of(block, netlist=None):
+    return Path(netlist) if netlist else ROOT / "blocks" / f"{block}.v"
+
+
+def place_and_route(block, out, netlist=None, sdc=None):
     text = run(["openroad", "-exit", "-no_init", str(ROOT / "flow" / "block.tcl")], out / "openroad.log",
-               {"BLOCK": block, "OUT": str(out)})
+               {"BLOCK": block, "OUT": str(out), "NETLIST": str(netlist_of(block, netlist))})
     return re.findall(r"^(\w+ took .*|detailed route violations: .*|elapsed: .*)$", text, re.M)
 
 
-def check_taps(block, out):
+def check_taps(block, out, netlist=None, sdc=None):
     report = taps.check(out / f"{block}.def")
     (out / "taps.txt").write_text("\n".join(report.lines()) + "\n")
     if report.faults:
@@ -43,7 +47,7 @@ def check_taps(block, out):
     return [f"taps at x {' '.join(report.um(report.rows[0].x + x) for x in report.rows[0].taps)} in {len(report.rows)} rows"]
 
 
-def write_gds(block, out):
+def write_gds(block, out, netlist=None, sdc=None):
     merge_gds.merge(out / f"{block}.def", out / f"{block}.gds")
     return [f"{block}.gds"]
 
@@ -91,9 +95,10 @@ def name_instances(text, instances):
     return text
 
 
-def write_schematic(block, out):
+def write_schematic(block, out, netlist=None, sdc=None):
+    source = netlist_of(block, netlist)
     cells = subcircuits()
-    netlist = (ROOT / "blocks" / f"{block}.v").read_text()
+    netlist = source.read_text()
     placed = verilog_instances(netlist, cells)
     instances = [name for _, name, _ in placed]
     stubs = out / "cells.v"
@@ -103,7 +108,7 @@ def write_schematic(block, out):
     (out / "cells.spice").write_text("".join(f"* {path.relative_to(ROOT)}\n{path.read_text()}\n" for path in files))
     # opt_clean merges q7 into the port Q, because write_spice would otherwise join the two names
     # with a zero-volt source, an ideal element that LVS refuses
-    script = [f"read_verilog -lib {stubs}", f"read_verilog {ROOT / 'blocks' / f'{block}.v'}", f"hierarchy -top {block}",
+    script = [f"read_verilog -lib {stubs}", f"read_verilog {source}", f"hierarchy -top {block}",
               "opt_clean -purge", f"setattr -mod -unset top {block}", f"cd {block}", "add -inout VDD 1", "add -inout VSS 1",
               *[f"connect -port {name} {supply} {supply}" for name in instances for supply in ("VDD", "VSS")],
               "cd ..", f"write_spice -pos VDD -neg VSS {out / f'{block}.spice'}"]
@@ -115,9 +120,9 @@ def write_schematic(block, out):
     return [f"{block}.spice with {len(instances)} instances"]
 
 
-def write_logic_model(block, out):
+def write_logic_model(block, out, netlist=None, sdc=None):
     """The block's Verilog with the models of its cells in front, one file that a simulator compiles alone."""
-    netlist = (ROOT / "blocks" / f"{block}.v").read_text()
+    netlist = netlist_of(block, netlist).read_text()
     used = sorted({cell for cell, _ in re.findall(r"^\s*(\w+)\s+(\w+)\s*\(", netlist, re.M)} - {"module"})
     missing = [cell for cell in used if not (ROOT / "verilog" / f"{cell}.v").is_file()]
     if missing:
@@ -127,9 +132,9 @@ def write_logic_model(block, out):
     return [f"{block}.logic.v with the models of {', '.join(used)}"]
 
 
-def check_timing(block, out):
+def check_timing(block, out, netlist=None, sdc=None):
     text = run(["sta", "-no_splash", "-exit", str(ROOT / "flow" / "timing.tcl")], out / "timing.txt",
-               {"BLOCK": block, "OUT": str(out)})
+               {"BLOCK": block, "OUT": str(out), "SDC": str(sdc or ROOT / "flow" / f"{block}.sdc")})
     slacks = dict(re.findall(r"^worst slack (max|min) (\S+)$", text, re.M))
     if set(slacks) != {"max", "min"}:
         raise FlowError(f"no worst slack in {out / 'timing.txt'}")
@@ -147,16 +152,24 @@ def main():
     parser = argparse.ArgumentParser(description="Place and route a block of blocks/ and write its GDS, schematic and timing.")
     parser.add_argument("block", nargs="?", default="hb_sr8_c2mos")
     parser.add_argument("--out", type=Path, help="output folder (default build/block/BLOCK)")
+    parser.add_argument("--netlist", type=Path, help="structural Verilog (default blocks/BLOCK.v)")
+    parser.add_argument("--sdc", type=Path, help="timing constraints (default flow/BLOCK.sdc)")
     arguments = parser.parse_args()
     out = (arguments.out or ROOT / "build" / "block" / arguments.block).resolve()
     out.mkdir(parents=True, exist_ok=True)
 
     print(f"block {arguments.block}")
+    sources = [netlist_of(arguments.block, arguments.netlist), arguments.sdc or ROOT / "flow" / f"{arguments.block}.sdc"]
+    absent = [str(path) for path in sources if not path.is_file()]
+    if absent:
+        print(f"sources: FAIL {' and '.join(absent)} missing")
+        return 1
     times = []
     for name, step in STEPS:
         begin = time.monotonic()
         try:
-            lines = step(arguments.block, out)
+            lines = step(arguments.block, out, arguments.netlist and arguments.netlist.resolve(),
+                         arguments.sdc and arguments.sdc.resolve())
         except (FlowError, taps.TapError, merge_gds.MergeError) as error:
             print(f"{name}: FAIL {error}")
             return 1

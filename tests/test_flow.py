@@ -86,6 +86,60 @@ def test_block_timing(built):
     assert float(slacks["min"]) >= 0
 
 
+def test_block_timing_covers_its_data_input(built):
+    text = (built / "timing.txt").read_text()
+    assert re.findall(r"^paths from input (\S+)$", text, re.M) == ["D"]
+
+
+# a block without a port D, at a utilisation above the least density's margin
+
+COUNTER = "hb_johnson12"
+
+
+@pytest.fixture(scope="module")
+def counter(tmp_path_factory):
+    out = tmp_path_factory.mktemp("counter") / COUNTER
+    done = subprocess.run([sys.executable, "-m", "flow.build_block", COUNTER, "--netlist", str(CASES / f"{COUNTER}.v"),
+                           "--sdc", str(CASES / f"{COUNTER}.sdc"), "--out", str(out)], cwd=REPO,
+                          env={**os.environ, **KIT, "ROWS": "5", "UTILISATION": "0.70"}, capture_output=True, text=True, timeout=900)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return out
+
+
+def test_block_without_d_is_timed(counter):
+    text = (counter / "timing.txt").read_text()
+    assert not re.search(r"^paths from input", text, re.M)
+    slacks = dict(re.findall(r"^worst slack (max|min) (\S+)$", text, re.M))
+    assert set(slacks) == {"max", "min"}
+    assert min(float(value) for value in slacks.values()) >= 0
+
+
+def test_density_follows_the_utilisation(counter):
+    log = (counter / "openroad.log").read_text()
+    density, utilisation = map(float, re.search(r"^placement density (\S+) for a utilisation of (\S+) ", log, re.M).groups())
+    assert utilisation > 0.70
+    assert density == pytest.approx(utilisation + 0.05, abs=0.01)
+    assert "GPL-0302" not in log
+
+
+def test_density_below_the_utilisation_fails(tmp_path):
+    environment = {**os.environ, **KIT, "BLOCK": COUNTER, "NETLIST": str(CASES / f"{COUNTER}.v"), "ROWS": "5",
+                   "UTILISATION": "0.70", "PLACE_DENSITY": "0.70", "OUT": str(tmp_path)}
+    done = subprocess.run(["openroad", "-exit", "-no_init", str(REPO / "flow" / "block.tcl")], cwd=tmp_path,
+                          env=environment, capture_output=True, text=True, timeout=300)
+    assert done.returncode == 1, done.stdout + done.stderr
+    assert re.search(r"^FLOW FAIL: PLACE_DENSITY 0\.70 is below the utilisation of 0\.748 of the core less its taps",
+                     done.stdout, re.M), done.stdout
+
+
+def test_missing_block_netlist_fails(tmp_path):
+    done = subprocess.run([sys.executable, "-m", "flow.build_block", COUNTER, "--netlist", str(tmp_path / "absent.v"),
+                           "--sdc", str(CASES / f"{COUNTER}.sdc"), "--out", str(tmp_path / "out")], cwd=REPO,
+                          env={**os.environ, **KIT}, capture_output=True, text=True, timeout=60)
+    assert done.returncode == 1
+    assert re.search(r"^sources: FAIL .*absent\.v missing$", done.stdout, re.M), done.stdout
+
+
 def test_taps_pass():
     report = taps.check(CASES / "taps_24um.def.txt")
     assert report.faults == []

@@ -4,7 +4,9 @@ from pathlib import Path
 
 import pytest
 
+from basalt import liberty_reader, ngspice
 from basalt.template import BasaltError
+from benches import cell_chain, shift_register
 
 BENCH = Path(__file__).resolve().parent.parent / "benches" / "seu.py"
 spec = importlib.util.spec_from_file_location("seu", BENCH)
@@ -132,3 +134,69 @@ def test_netlist_without_the_cell_fails(tmp_path):
 def test_dice_flops_are_the_library_cells_with_sensitive_pairs():
     assert "hb_dff_dice_x1" in seu.dice_flops()
     assert "hb_dff_c2mos_x1" not in seu.dice_flops()
+
+
+# one critical charge against a hand calculation
+# X of hb_dff_c2mos_x1 holds 1 while the flop stores 0 and CLK is high, restored through the pMOS pair of the master's
+# clocked feedback (two 0.55 um devices in series). The node flips once the pulse has taken C VDD/2 more charge from it
+# than the pair has put back, and the pair is taken as the effective current of its width, halved for the series pair.
+
+HAND_NODE = seu.Case("X", 0)
+HAND_RESTORE = ("pmos", 0.55, 2)
+HAND_RATIO = 1.5
+
+
+def hand_critical_charge(capacitance, current, vdd, steps=20000):
+    """The least pulse charge whose net charge after the restoring current reaches capacitance * vdd / 2."""
+    end = 10 * seu.FALL
+    times = [end * step / steps for step in range(steps + 1)]
+
+    def flips(charge):
+        peak = 0.0
+        for at in times:
+            taken = seu.amplitude(charge) * (seu.FALL * (1 - math.exp(-at / seu.FALL)) - seu.RISE * (1 - math.exp(-at / seu.RISE)))
+            peak = max(peak, taken - current * at)
+        return peak >= capacitance * vdd / 2
+
+    low, high = 0.0, 1e-12
+    assert flips(high)
+    for _ in range(40):
+        middle = (low + high) / 2
+        low, high = (low, middle) if flips(middle) else (middle, high)
+    return high
+
+
+def test_hand_charge_is_the_capacitive_charge_without_a_restoring_current():
+    assert hand_critical_charge(5e-15, 0.0, VDD) == pytest.approx(5e-15 * VDD / 2, rel=0.01)
+
+
+def test_hand_charge_grows_with_the_restoring_current():
+    assert hand_critical_charge(5e-15, 50e-6, VDD) > hand_critical_charge(5e-15, 25e-6, VDD) > hand_critical_charge(5e-15, 0.0, VDD)
+
+
+def test_critical_charge_against_a_hand_calculation(tmp_path):
+    corner = ngspice.corner("typ_1p20V_25C")
+    netlist = seu.ROOT / "build" / "extracted" / "hb_dff_c2mos_x1.spice"
+    include = ngspice.model_lines(corner)
+
+    # simulated
+    target = seu.flop("hb_dff_c2mos_x1", [netlist])
+    bench = seu.Bench(include, corner.vdd, tmp_path, 1)
+    known = bench.learn(target)
+    assert known.levels[HAND_NODE.value][HAND_NODE.node] == 1
+    simulated = bench.case(target, known, HAND_NODE).charge_fc * 1e-15
+
+    # by hand
+    library = liberty_reader.read(seu.ROOT / "lib" / f"hb_sg13g2_{corner.name}.lib")
+    capacitance = cell_chain.node_loads(netlist, shift_register.gate_capacitance_per_metre(library))[HAND_NODE.node.lower()]
+    folder = tmp_path / "current"
+    folder.mkdir()
+    (folder / "deck.sp").write_text(cell_chain.current_deck(corner.vdd))
+    effective = ngspice.run(folder, folder / "deck.sp", include, ("nmos_effective", "pmos_effective"))
+    kind, width, series = HAND_RESTORE
+    current = effective[f"{kind}_effective"] * width / series
+    hand = hand_critical_charge(capacitance, current, corner.vdd)
+
+    print(f"X, 0 stored, {corner.name}: {capacitance * 1e15:.2f} fF, restoring {current * 1e6:.1f} uA, "
+          f"hand {hand * 1e15:.1f} fC, simulated {simulated * 1e15:.1f} fC")
+    assert 1 / HAND_RATIO <= simulated / hand <= HAND_RATIO

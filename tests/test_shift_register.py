@@ -65,6 +65,38 @@ def test_rate_deck_starts_every_flop_at_zero_and_reads_q_after_edges_7_to_9(tmp_
     assert times == pytest.approx([7.95e-9, 8.95e-9, 9.95e-9])
 
 
+def ramps(deck):
+    """Start times of the clock's edges and of D's ramps in a rate deck, in seconds."""
+    delay, rise, _, width, period = (float(value) for value in re.search(r"^vclk clk 0 pulse\(0 \S+ (\S+) (\S+) (\S+) (\S+) (\S+)\)",
+                                                                           deck, re.M).groups())
+    edges = [start + k * period for k in range(12) for start in (delay, delay + rise + width)]
+    values = [float(value) for value in re.search(r"^vd d 0 pwl\((.*)\)$", deck, re.M)[1].split()]
+    points = list(zip(values[0::2], values[1::2]))
+    starts = [at for (at, before), (_, after) in zip(points, points[1:]) if after != before]
+    return edges, starts
+
+
+def test_data_ramps_start_one_slew_away_from_every_clock_edge(tmp_path):
+    # the DICE block at slow_1p08V_m40C with both ramps starting together is the hazard that stopped the chain bench
+    block = shift_register.read_block("hb_sr8_c2mos", fake_netlist(tmp_path / "block.spice"))
+    deck = shift_register.rate_deck(block, {"X": 1, "XF": 0, "OUT": 0, "OF": 1}, VDD, 1000.0, 3e-15)
+    edges, starts = ramps(deck)
+    assert len(starts) == 2
+    nearest = [min(abs(start - edge) for edge in edges) for start in starts]
+    assert min(nearest) == pytest.approx(shift_register.SLEW)
+
+
+def test_dice_block_at_slow_cold_runs_to_a_verdict(tmp_path):
+    corner = ngspice.corner("slow_1p08V_m40C")
+    include = ngspice.model_lines(corner)
+    block = shift_register.read_block("hb_sr8_dice", REPO / "build" / "extracted" / "hb_sr8_dice.spice")
+    bench = object.__new__(shift_register.Bench)
+    bench.block, bench.vdd, bench.folder, bench.include = block, corner.vdd, tmp_path, include
+    bench.load = shift_register.input_capacitance(shift_register.liberty(corner.name), block.flop, "D")
+    bench.levels = shift_register.stored_zero(block, include, corner.vdd, tmp_path / "levels")
+    assert bench.trial(600.0) is True
+
+
 def test_run_without_measurement_fails(tmp_path, monkeypatch):
     block = shift_register.read_block("hb_sr8_c2mos", fake_netlist(tmp_path / "block.spice"))
     monkeypatch.setattr(shift_register, "samples", lambda t0, period: [])
