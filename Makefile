@@ -86,7 +86,7 @@ docs: tables study datasheets
 PYTEST := $(PYTHON) -m pytest -q -p no:cacheprovider
 PYTEST_TEMP := $(CURDIR)/build/pytest
 PYTEST_FILES := $(filter-out test_repair test_gate_changes,$(patsubst tests/%.py,%,$(wildcard tests/test_*.py)))
-GATE_CASES := c2mos_gate_1 c2mos_gate_2 c2mos_gate_3 c2mos_gate_4 c2mos_gate_5 c2mos_gate_6
+GATE_CASES := c2mos_gate_2 c2mos_gate_3 dice_gate_3 dice_gate_5
 
 .PHONY: pytest-repair pytest-repair-proof
 

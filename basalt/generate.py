@@ -50,25 +50,34 @@ def route_cell(cell, rules, placement, report):
                      if window else "")
             if cell.description.get("ordered"):
                 raise BasaltError(f"{cell.name}: nets still clash{where}, and a cell that keeps its listed order cannot be placed again")
-            if replacements > settings.replacements or max(placement.cuts, default=0) <= 1:
-                raise BasaltError(f"{cell.name}: nets still clash{where} after {settings.replacements} placements with a lower column-cut capacity")
-            capacity = min(placement.capacity, max(placement.cuts, default=0)) - 1
+            if replacements > settings.replacements or window is None:
+                raise BasaltError(f"{cell.name}: nets still clash{where} after {settings.replacements} placements with the room lowered")
+            # each column under the window gets one track less than the nets that crossed it there, so that the new
+            # placement must move a net off it
+            under = place.columns_within(placement, cell, rules, window.left, window.right)
+            lowered = dict(placement.lowered)
+            for i, k, crossing, room in placement.room:
+                if (i, k) in under:
+                    lowered[i, k] = lowered.get((i, k), 0) + max(1, room - crossing + 1)
             try:
-                placement = place.place(cell, rules, placement.limits["width"], placement.limits["cut"], capacity)
+                again = place.place(cell, rules, placement.limits["width"], placement.limits["room"], lowered, place.proved_sites(placement))
             except BasaltError as error:
-                raise BasaltError(f"{cell.name}: nets still clash{where}, and placing the stacks again with a column-cut "
-                                  f"capacity of {capacity} failed: {error}") from None
+                raise BasaltError(f"{cell.name}: nets still clash{where}, and placing the stacks again with the room lowered "
+                                  f"under that window failed: {error}") from None
+            if (again.order, again.flips, again.shared, again.sites) == (placement.order, placement.flips, placement.shared, placement.sites):
+                raise BasaltError(f"{cell.name}: nets still clash{where}, and the room lowered under that window gives the same placement")
+            placement = again
             report.replace(placement)
 
 
-def build(name, rules, folder=None, width_conflicts=None, cut_conflicts=None):
+def build(name, rules, folder=None, width_conflicts=None, room_conflicts=None):
     """Every view of one cell, in memory: {relative path: text or the drawing}."""
     cell = cells.load(name, folder, rules)
     height = nm(rules.site.height)
     placement = None
     report = views.RoutingReport(cell)
     if cell.kind == "logic":
-        placement = place.place(cell, rules, width_conflicts, cut_conflicts)
+        placement = place.place(cell, rules, width_conflicts, room_conflicts)
         drawing, placement = route_cell(cell, rules, placement, report)
         for pin, (_, x, y) in sorted(drawing.access.items()):
             drawing.labels.append(("Metal1.text", pin, x, y))
@@ -102,8 +111,8 @@ def build(name, rules, folder=None, width_conflicts=None, cut_conflicts=None):
     return cell, drawing, texts
 
 
-def write(name, out, rules, folder=None, width_conflicts=None, cut_conflicts=None):
-    cell, drawing, texts = build(name, rules, folder, width_conflicts, cut_conflicts)
+def write(name, out, rules, folder=None, width_conflicts=None, room_conflicts=None):
+    cell, drawing, texts = build(name, rules, folder, width_conflicts, room_conflicts)
     out = Path(out)
     for relative, text in texts.items():
         target = out / relative
@@ -120,13 +129,13 @@ def main(argv=None):
     parser.add_argument("--cells-folder", default=None)
     parser.add_argument("--template", default=None)
     parser.add_argument("--width-conflicts", type=int, default=None)
-    parser.add_argument("--cut-conflicts", type=int, default=None)
+    parser.add_argument("--room-conflicts", type=int, default=None)
     args = parser.parse_args(argv)
     try:
         rules = template(args.template)
         for name in args.cells:
             began = time.monotonic()
-            write(name, args.out, rules, args.cells_folder, args.width_conflicts, args.cut_conflicts)
+            write(name, args.out, rules, args.cells_folder, args.width_conflicts, args.room_conflicts)
             print(f"generated {name} in {time.monotonic() - began:.0f} s")
     except BasaltError as error:
         print(f"basalt.generate: {error}", file=sys.stderr)

@@ -134,12 +134,27 @@ class Placement:
     inner: list = dataclasses.field(default_factory=list)  # nm per stack index
     pairs: list = dataclasses.field(default_factory=list)  # (net, net, predicted nm) per sensitive pair
     limits: dict = dataclasses.field(default_factory=dict)  # stage: conflict limit
-    inserted: list = dataclasses.field(default_factory=list)  # nm of empty space added at each boundary by widening
-    capacity: int = 0  # the column-cut capacity the placement was solved with
+    inserted: list = dataclasses.field(default_factory=list)  # nm of empty space at each boundary, sites and widenings
+    sites: list = dataclasses.field(default_factory=list)  # empty sites that the solver chose at each boundary
+    room: list = dataclasses.field(default_factory=list)  # (stack, column, nets crossing, room) per placed column
+    largest: int = 0  # the largest overuse of room at any column, negative where every column has room to spare
+    lowered: dict = dataclasses.field(default_factory=dict)  # (stack, column): room taken away there by re-placements
+    proved: dict = dataclasses.field(default_factory=dict)  # (left stack, right stack): sites that a window proved
+    unreached: list = dataclasses.field(default_factory=list)  # (stack, column, net) of gate nets with no Metal2 column
+    offsets: dict = dataclasses.field(default_factory=dict)  # (stack, column): nm from the stack's first gate, unflipped
+    widened: list = dataclasses.field(default_factory=list)  # sites that widenings added at each boundary
+    split: list = dataclasses.field(default_factory=list)  # boundaries whose shared diffusion a widening split
 
     def __post_init__(self):
+        boundaries = max(0, len(self.order) - 1)
         if not self.inserted:
-            self.inserted = [0] * max(0, len(self.order) - 1)
+            self.inserted = [0] * boundaries
+        if not self.sites:
+            self.sites = [0] * boundaries
+        if not self.widened:
+            self.widened = [0] * boundaries
+        if not self.split:
+            self.split = [False] * boundaries
 
 
 def can_share(left, left_flip, right, right_flip):
@@ -162,158 +177,469 @@ def solve(model, limit, seed, workers, stage, infeasible, cell_name):
     return solver, name
 
 
-def place(cell, rules, width_conflicts=None, cut_conflicts=None, capacity=None, spacing_um=None):
+def literal(model, condition, name):
+    """A Boolean equal to the conjunction of the given literals."""
+    found = model.NewBoolVar(name)
+    model.AddBoolAnd(condition).OnlyEnforceIf(found)
+    model.AddBoolOr([one.Not() for one in condition] + [found])
+    return found
+
+
+class Order:
+    """Order, flips and shared diffusions of the stacks in one row."""
+
+    def __init__(self, model, cell, geometry):
+        stacks = cell.stacks
+        self.model = model
+        self.before = {}
+        self.count = count = len(stacks)
+        self.position = [model.NewIntVar(0, count - 1, f"position_{i}") for i in range(count)]
+        self.flip = [model.NewBoolVar(f"flip_{i}") for i in range(count)]
+        self.first, self.last = [], []
+        self.next_to, self.shared, self.sharing = {}, {}, {}
+        model.AddAllDifferent(self.position)
+        arcs = []
+        for i in range(count):
+            first = model.NewBoolVar(f"first_{i}")
+            last = model.NewBoolVar(f"last_{i}")
+            self.first.append(first)
+            self.last.append(last)
+            arcs += [(0, i + 1, first), (i + 1, 0, last)]
+            model.Add(self.position[i] == 0).OnlyEnforceIf(first)
+            model.Add(self.position[i] == count - 1).OnlyEnforceIf(last)
+        if count == 1:
+            arcs.append((1, 1, model.NewConstant(0)))
+        for i, j in itertools.permutations(range(count), 2):
+            next_to = model.NewBoolVar(f"next_{i}_{j}")
+            self.next_to[i, j] = next_to
+            arcs.append((i + 1, j + 1, next_to))
+            model.Add(self.position[j] == self.position[i] + 1).OnlyEnforceIf(next_to)
+            allowed = [(a, b) for a in (0, 1) for b in (0, 1) if can_share(stacks[i], a, stacks[j], b)]
+            if not allowed:
+                continue
+            share = model.NewBoolVar(f"share_{i}_{j}")
+            self.shared[i, j] = share
+            self.sharing[i, j] = allowed
+            model.AddImplication(share, next_to)
+            for a, b in itertools.product((0, 1), repeat=2):
+                if (a, b) not in allowed:
+                    model.AddBoolOr([share.Not(), self.flip[i] if a == 0 else self.flip[i].Not(), self.flip[j] if b == 0 else self.flip[j].Not()])
+        model.AddCircuit(arcs)
+
+        # a cell that keeps its listed order leaves the solver the flips and shared diffusions only
+        if cell.description.get("ordered"):
+            for stack in stacks:
+                model.Add(self.position[stack.index] == stack.index)
+
+        # identical stacks keep their source order
+        for i, j in itertools.combinations(range(count), 2):
+            if stacks[i].signature() == stacks[j].signature():
+                model.Add(self.position[i] < self.position[j])
+
+        # a row read from right to left, every stack flipped, is the same placement, so one of the two is kept
+        signatures = [stack.signature() for stack in stacks]
+        unique = [i for i in range(count) if signatures.count(signatures[i]) == 1]
+        if len(unique) >= 2 and not cell.description.get("ordered"):
+            model.Add(self.position[unique[0]] < self.position[unique[1]])
+
+        # a side of a stack that shares its diffusion, and one at the cell's edge
+        self.shared_side, self.closed_side = {}, {}
+        for i in range(count):
+            left = [self.shared[j, i] for j in range(count) if (j, i) in self.shared]
+            right = [self.shared[i, j] for j in range(count) if (i, j) in self.shared]
+            for side, sharing, edge in ((-1, left, self.first[i]), (1, right, self.last[i])):
+                shared = model.NewBoolVar(f"shared_side_{i}_{side}")
+                model.AddMaxEquality(shared, sharing or [model.NewConstant(0)])
+                closed = model.NewBoolVar(f"closed_side_{i}_{side}")
+                model.AddMaxEquality(closed, [shared, edge])
+                self.shared_side[i, side] = shared
+                self.closed_side[i, side] = closed
+
+    def precedes(self, i, j):
+        """The literal that is true where stack i stands left of stack j."""
+        if i > j:
+            return self.precedes(j, i).Not()
+        if (i, j) not in self.before:
+            literal = self.model.NewBoolVar(f"precedes_{i}_{j}")
+            self.model.Add(self.position[i] < self.position[j]).OnlyEnforceIf(literal)
+            self.model.Add(self.position[i] > self.position[j]).OnlyEnforceIf(literal.Not())
+            self.before[i, j] = literal
+        return self.before[i, j]
+
+    def unshared(self, i, j):
+        return [self.next_to[i, j]] + ([self.shared[i, j].Not()] if (i, j) in self.shared else [])
+
+    def placed_side(self, i, side):
+        """The literal that is true where the stack's unflipped side faces the given side of the row."""
+        return self.flip[i].Not() if side == 1 else self.flip[i]
+
+
+class Sites:
+    """Empty sites that the solver may insert at a boundary that shares no diffusion. A pair of stacks that a
+    window proved short of room keeps its least sites, and shares no diffusion, while the two stand side by side
+    in either order."""
+
+    def __init__(self, model, order, geometry, most, proved):
+        self.most = most
+        self.count = {}
+        for (i, j), next_to in order.next_to.items():
+            key = (i, j) if (i, j) in proved else (j, i)
+            least = proved.get(key)
+            sites = model.NewIntVar(0, max(most, least or 0), f"sites_{i}_{j}")
+            model.Add(sites == 0).OnlyEnforceIf(next_to.Not())
+            if (i, j) in order.shared:
+                model.Add(sites == 0).OnlyEnforceIf(order.shared[i, j])
+                if least is not None:
+                    model.Add(order.shared[i, j] == 0)
+            if least:
+                model.Add(sites >= least).OnlyEnforceIf(next_to)
+            self.count[i, j] = sites
+        self.width = geometry.site * sum(self.count.values())
+        self.total_most = sum(max(most, proved.get((i, j), proved.get((j, i), 0))) for i, j in self.count)
+
+    def beside(self, i, side):
+        """The sites at one side of stack i, in the row's terms."""
+        pairs = [(j, k) for j, k in self.count if (k == i if side < 0 else j == i)]
+        return sum(self.count[pair] for pair in pairs)
+
+
+def node_pairs(model, cell, order, sites, geometry, contacted, inner, rules, spacing_um):
+    """HR.1: the drain diffusions of each sensitive pair kept apart, in nm from the geometry the drawing uses.
+    Returns the start of each stack and the diffusions of each sensitive node."""
+    stacks, count = cell.stacks, order.count
+    pairs = sorted({tuple(sorted(pair)) for pair in cell.sensitive_pairs})
+    spacing = nm(node_pair_spacing() if spacing_um is None else spacing_um)
+    start = geometry.side + geometry.end
+    most = start + sum(inner) + count * geometry.break_gap + geometry.site * sites.total_most
+    x = [model.NewIntVar(start, most, f"x_{i}") for i in range(count)]
+    for i in range(count):
+        model.Add(x[i] == start).OnlyEnforceIf(order.first[i])
+    for (i, j), next_to in order.next_to.items():
+        model.Add(x[j] == x[i] + inner[i] + geometry.break_gap + geometry.site * sites.count[i, j]).OnlyEnforceIf(order.unshared(i, j))
+        for left_flip, right_flip in order.sharing.get((i, j), []):
+            gap = geometry.shared_gap(column_lengths(stacks[i], left_flip)[-1], column_lengths(stacks[j], right_flip)[0])
+            model.Add(x[j] == x[i] + inner[i] + gap).OnlyEnforceIf([order.shared[i, j], order.flip[i] if left_flip else order.flip[i].Not(),
+                                                                    order.flip[j] if right_flip else order.flip[j].Not()])
+    found = [one for stack in stacks for one in diffusions(stack, geometry, contacted, rules)]
+    by_net = {net: [one for one in found if one.net in cell.drain_nets.get(net, {net})] for pair in pairs for net in pair}
+    for a, b in pairs:
+        for number, (one, other) in enumerate(itertools.product(by_net[a], by_net[b])):
+            need = horizontal_need(one, other, spacing)
+            if need == 0:
+                continue
+
+            # a flip mirrors a whole stack, so two diffusions of one stack keep their distance
+            if one.stack == other.stack:
+                if max(other.left - one.right, one.left - other.right) < need:
+                    model.AddBoolOr([])
+                continue
+
+            one_left, one_right = one.edges(x[one.stack], order.flip[one.stack], inner[one.stack])
+            other_left, other_right = other.edges(x[other.stack], order.flip[other.stack], inner[other.stack])
+            before = model.NewBoolVar(f"left_{a}_{b}_{number}")
+            model.Add(one_right + need <= other_left).OnlyEnforceIf(before)
+            model.Add(other_right + need <= one_left).OnlyEnforceIf(before.Not())
+    reason = f"no order keeps the diffusions of {', '.join(f'{a} and {b}' for a, b in pairs)} {spacing / 1000:g} um apart (HR.1)" if pairs else ""
+    return x, by_net, pairs, reason
+
+
+class Room:
+    """Routing room at the terminal columns of the row. A net that spans a column and has no terminal within a
+    Metal2 pitch of it in that stack takes a Metal1 track or a Metal2 row there. A gate net reaches a Metal2 column
+    in its own stack, or by a side that shares no diffusion. The crossing count is held only at the active columns;
+    the placer adds every column that a solution overfills and solves again."""
+
+    # stage two seeks at most this much room to spare at a column
+    MARGIN = 2
+
+    def __init__(self, model, order, sites, rooms, lowered, pitch, hard, active):
+        count = order.count
+        self.largest = model.NewIntVar(-self.MARGIN, 100, "largest_overuse")
+        if hard:
+            model.Add(self.largest <= 0)
+        members, nets = terminals(rooms)
+
+        # a net has a terminal left of a stack where one of its other stacks stands before it; only the way that
+        # forces a net to cross is needed, since the solver never gains by letting a net cross where it need not
+        before, after = {}, {}
+
+        def sides(net, i):
+            if (net, i) not in before:
+                before[net, i] = model.NewBoolVar(f"before_{net}_{i}")
+                after[net, i] = model.NewBoolVar(f"after_{net}_{i}")
+                for j in sorted(members[net] - {i}):
+                    model.AddImplication(order.precedes(j, i), before[net, i])
+                    model.AddImplication(order.precedes(i, j), after[net, i])
+            return before[net, i], after[net, i]
+
+        # a site beside an end column lets that column's join move into it, which opens Metal2 rows; one site
+        # takes one join, so two joins that face each other across a boundary need a site each
+        beside = {}
+
+        def row_move(i, row_side):
+            if (i, row_side) not in beside:
+                beside[i, row_side] = model.NewBoolVar(f"moved_{i}_{row_side}")
+                model.Add(sites.beside(i, row_side) >= 1).OnlyEnforceIf(beside[i, row_side])
+            return beside[i, row_side]
+
+        moved = {}
+
+        def move(i, side):
+            if (i, side) not in moved:
+                moved[i, side] = model.NewBoolVar(f"reopened_{i}_{side}")
+                model.AddImplication(moved[i, side], row_move(i, side)).OnlyEnforceIf(order.flip[i].Not())
+                model.AddImplication(moved[i, side], row_move(i, -side)).OnlyEnforceIf(order.flip[i])
+            return moved[i, side]
+
+        # horizontal room at the active columns
+        passing = {}
+        for i, k in sorted(active):
+            stack_room = rooms[i]
+            column = stack_room.columns[k]
+            near = near_terminals(stack_room, pitch)[k]
+            spans = []
+            for net in nets:
+                if net in near:
+                    continue
+                earlier, later = sides(net, i)
+                if i not in members[net]:
+                    if (net, i) not in passing:
+                        passing[net, i] = model.NewBoolVar(f"pass_{net}_{i}")
+                        model.AddBoolOr([earlier.Not(), later.Not(), passing[net, i]])
+                    spans.append(passing[net, i])
+                    continue
+                left = any(net in other.terminals for other in stack_room.columns[:k])
+                right = any(net in other.terminals for other in stack_room.columns[k + 1:])
+                span = model.NewBoolVar(f"span_{net}_{i}_{k}")
+                for flip, (on_left, on_right) in ((order.flip[i].Not(), (left, right)), (order.flip[i], (right, left))):
+                    clause = [flip.Not(), span]
+                    if not on_left:
+                        clause.append(earlier.Not())
+                    if not on_right:
+                        clause.append(later.Not())
+                    model.AddBoolOr(clause)
+                spans.append(span)
+            supply = column.tracks + column.rows - lowered.get((i, k), 0)
+            reopened = [(rows, move(i, side)) for rows, side in zip(column.reopened, (-1, 1)) if rows]
+            model.Add(sum(spans) <= supply + sum(rows * literal for rows, literal in reopened) + self.largest)
+
+        for (i, j), count_there in sorted(sites.count.items()):
+            if (i, 1) in beside and (j, -1) in beside:
+                model.Add(beside[i, 1] + beside[j, -1] <= count_there).OnlyEnforceIf(order.next_to[i, j])
+
+        # vertical room: every gate net reaches a Metal2 column
+        self.reached = {}
+        for i, stack_room in enumerate(rooms):
+            for via in stack_room.vias:
+                if via.inside:
+                    continue
+                ways = []
+                for kind, sides, closing in (("end", via.ends, order.shared_side), ("side", via.sides, order.closed_side)):
+                    for side in sides:
+                        for flip in (0, 1):
+                            row_side = side if flip == 0 else -side
+                            way = model.NewBoolVar(f"{kind}_{via.net}_{i}_{via.column}_{side}_{flip}")
+                            model.AddImplication(way, order.flip[i] if flip else order.flip[i].Not())
+                            model.AddImplication(way, closing[i, row_side].Not())
+                            ways.append(way)
+                reached = model.NewBoolVar(f"reached_{via.net}_{i}_{via.column}")
+                model.AddBoolOr(ways + [reached.Not()])
+                if hard:
+                    model.Add(reached == 1)
+                self.reached[i, via.column, via.net] = reached
+
+
+def terminals(rooms):
+    """The stacks that hold a terminal of each net, and the nets with more than one terminal column."""
+    members, columns = {}, {}
+    for i, stack_room in enumerate(rooms):
+        for column in stack_room.columns:
+            for net in column.terminals:
+                members.setdefault(net, set()).add(i)
+                columns[net] = columns.get(net, 0) + 1
+    return members, sorted(net for net, found in columns.items() if found > 1)
+
+
+def unreached_vias(rooms, placed, flips, shared):
+    """(stack, column, net) of every gate net that reaches no Metal2 column in a placement, by the rule that Room holds."""
+    found = []
+    last = len(placed) - 1
+    for p, i in enumerate(placed):
+        shared_on = {-1: p > 0 and shared[p - 1], 1: p < last and shared[p]}
+        closed_on = {-1: p == 0 or shared_on[-1], 1: p == last or shared_on[1]}
+        for via in rooms[i].vias:
+            if via.inside:
+                continue
+            row = [side if not flips[i] else -side for side in via.ends], [side if not flips[i] else -side for side in via.sides]
+            if not any(not shared_on[side] for side in row[0]) and not any(not closed_on[side] for side in row[1]):
+                found.append((i, via.column, via.net))
+    return found
+
+
+def column_use(rooms, placed, flips, sites, lowered, pitch):
+    """{(stack, column): (nets crossing, room)} of a placement, by the rule that Room holds."""
+    members, nets = terminals(rooms)
+    at = {i: p for p, i in enumerate(placed)}
+    crossing, base, reopen = {}, {}, {}
+    for p, i in enumerate(placed):
+        stack_room = rooms[i]
+        near = near_terminals(stack_room, pitch)
+        columns = stack_room.columns
+        for k, column in enumerate(columns):
+            count = 0
+            for net in nets:
+                if net in near[k]:
+                    continue
+                inside_left = any(net in other.terminals for other in (columns[:k] if not flips[i] else columns[k + 1:]))
+                inside_right = any(net in other.terminals for other in (columns[k + 1:] if not flips[i] else columns[:k]))
+                earlier = inside_left or any(at[j] < p for j in members[net] - {i})
+                later = inside_right or any(at[j] > p for j in members[net] - {i})
+                count += earlier and later
+            crossing[i, k] = count
+            base[i, k] = column.tracks + column.rows - lowered.get((i, k), 0)
+            for rows, side in zip(column.reopened, (-1, 1)):
+                if rows:
+                    reopen.setdefault((i, side if not flips[i] else -side), []).append((k, rows))
+
+    # each site takes one join; where one site faces two, the join that leaves the smaller overuse moves
+    moved = set()
+    for boundary, count in enumerate(sites):
+        left, right = (placed[boundary], 1), (placed[boundary + 1], -1)
+        wanting = [end for end in (left, right) if end in reopen]
+        if count >= len(wanting):
+            moved.update(wanting)
+        elif count == 1:
+            def overuse_if(end):
+                return max(crossing[i, k] - base[i, k] - (rows if (i, side) == end else 0)
+                           for i, side in wanting for k, rows in reopen[i, side])
+            moved.add(min(wanting, key=lambda end: (overuse_if(end), wanting.index(end))))
+    use = {}
+    for (i, k), count in crossing.items():
+        room = base[i, k] + sum(rows for side in (-1, 1) if (i, side) in moved for kk, rows in reopen.get((i, side), ()) if kk == k)
+        use[i, k] = (count, room)
+    return use
+
+
+def near_terminals(stack_room, pitch):
+    """The nets with a terminal within a Metal2 pitch of each column of the stack. Such a net reaches the column
+    on its own terminal's Metal1 or on the Metal2 of its own join."""
+    found = []
+    for column in stack_room.columns:
+        nets = set()
+        for other in stack_room.columns:
+            if abs(other.offset - column.offset) < pitch:
+                nets |= other.terminals
+        found.append(nets)
+    return found
+
+
+def place(cell, rules, width_conflicts=None, room_conflicts=None, lowered=None, proved=None, spacing_um=None):
+    from . import room
+
     geometry = Geometry(rules)
     stacks = cell.stacks
     count = len(stacks)
     contacted = contacted_nets(cell)
     inner = [inner_width(stack, geometry, contacted) for stack in stacks]
-    capacity = rules.cells.free_tracks_over_contacted_column + rules.cells.metal2_rows_for_crossing if capacity is None else capacity
-    seed, workers = rules.placement.seed, rules.placement.workers
-    width_conflicts = rules.placement.width_conflicts if width_conflicts is None else width_conflicts
-    cut_conflicts = rules.placement.cut_conflicts if cut_conflicts is None else cut_conflicts
-    pairs = sorted({tuple(sorted(pair)) for pair in cell.sensitive_pairs})
+    settings = rules.placement
+    width_conflicts = settings.width_conflicts if width_conflicts is None else width_conflicts
+    room_conflicts = settings.room_conflicts if room_conflicts is None else room_conflicts
+    proved = dict(proved or {})
+    lowered = dict(lowered or {})
+    ordered = bool(cell.description.get("ordered"))
+    rooms = room.stack_rooms(cell, rules)
+    pitch = nm(rules.rules.metal2_width + rules.rules.metal2_space)
+    saving = {(i, j): geometry.break_gap - geometry.shared_gap(column_lengths(stacks[i])[-1], column_lengths(stacks[j])[0])
+              for i, j in itertools.permutations(range(count), 2)}
 
-    model = cp_model.CpModel()
-    position = [model.NewIntVar(0, count - 1, f"position_{i}") for i in range(count)]
-    flip = [model.NewBoolVar(f"flip_{i}") for i in range(count)]
-    model.AddAllDifferent(position)
-    arcs, firsts, next_to, shared, sharing = [], [], {}, {}, {}
-    for i in range(count):
-        first = model.NewBoolVar(f"first_{i}")
-        last = model.NewBoolVar(f"last_{i}")
-        firsts.append(first)
-        arcs += [(0, i + 1, first), (i + 1, 0, last)]
-        model.Add(position[i] == 0).OnlyEnforceIf(first)
-        model.Add(position[i] == count - 1).OnlyEnforceIf(last)
-    if count == 1:
-        arcs.append((1, 1, model.NewConstant(0)))
-    for i, j in itertools.permutations(range(count), 2):
-        literal = model.NewBoolVar(f"next_{i}_{j}")
-        next_to[i, j] = literal
-        arcs.append((i + 1, j + 1, literal))
-        model.Add(position[j] == position[i] + 1).OnlyEnforceIf(literal)
-        allowed = [(a, b) for a in (0, 1) for b in (0, 1) if can_share(stacks[i], a, stacks[j], b)]
-        if not allowed:
-            continue
-        share = model.NewBoolVar(f"share_{i}_{j}")
-        shared[i, j] = share
-        sharing[i, j] = allowed
-        model.AddImplication(share, literal)
-        for a, b in itertools.product((0, 1), repeat=2):
-            if (a, b) not in allowed:
-                model.AddBoolOr([share.Not(), flip[i] if a == 0 else flip[i].Not(), flip[j] if b == 0 else flip[j].Not()])
-    model.AddCircuit(arcs)
+    def build(active, least):
+        model = cp_model.CpModel()
+        order = Order(model, cell, geometry)
+        sites = Sites(model, order, geometry, 0 if ordered else settings.sites_per_boundary, proved)
+        x, by_net, pairs, reason = node_pairs(model, cell, order, sites, geometry, contacted, inner, rules, spacing_um)
+        crossing = Room(model, order, sites, rooms, lowered, pitch, not ordered, active)
+        if not ordered:
+            reason += f"{'; or ' if reason else ''}no order gives every column its routing room and every gate a Metal2 column"
+        breaks = sum(geometry.break_gap * next_to for next_to in order.next_to.values())
+        width = 2 * (geometry.side + geometry.end) + sum(inner) + breaks - sum(saving[key] * order.shared[key] for key in order.shared) + sites.width
+        model.Add(width >= least)
+        return model, order, sites, x, by_net, pairs, reason, crossing, width
 
-    # a cell that keeps its listed order leaves the solver the flips and shared diffusions only
-    if cell.description.get("ordered"):
-        for stack in stacks:
-            model.Add(position[stack.index] == stack.index)
-
-    # identical stacks keep their source order
-    for i, j in itertools.combinations(range(count), 2):
-        if stacks[i].signature() == stacks[j].signature():
-            model.Add(position[i] < position[j])
-
-    # node-pair spacing (HR.1)
-    if pairs:
-        spacing = nm(node_pair_spacing() if spacing_um is None else spacing_um)
-        start = geometry.side + geometry.end
-        x = [model.NewIntVar(start, start + sum(inner) + count * geometry.break_gap, f"x_{i}") for i in range(count)]
-        for i in range(count):
-            model.Add(x[i] == start).OnlyEnforceIf(firsts[i])
-        for (i, j), literal in next_to.items():
-            unshared = [shared[i, j].Not()] if (i, j) in shared else []
-            model.Add(x[j] == x[i] + inner[i] + geometry.break_gap).OnlyEnforceIf([literal, *unshared])
-            for left_flip, right_flip in sharing.get((i, j), []):
-                gap = geometry.shared_gap(column_lengths(stacks[i], left_flip)[-1], column_lengths(stacks[j], right_flip)[0])
-                model.Add(x[j] == x[i] + inner[i] + gap).OnlyEnforceIf([shared[i, j], flip[i] if left_flip else flip[i].Not(),
-                                                                        flip[j] if right_flip else flip[j].Not()])
-        found = [one for stack in stacks for one in diffusions(stack, geometry, contacted, rules)]
-        by_net = {net: [one for one in found if one.net in cell.drain_nets.get(net, {net})] for pair in pairs for net in pair}
-        for a, b in pairs:
-            for number, (one, other) in enumerate(itertools.product(by_net[a], by_net[b])):
-                need = horizontal_need(one, other, spacing)
-                if need == 0:
-                    continue
-
-                # a flip mirrors a whole stack, so two diffusions of one stack keep their distance
-                if one.stack == other.stack:
-                    if max(other.left - one.right, one.left - other.right) < need:
-                        model.AddBoolOr([])
-                    continue
-
-                one_left, one_right = one.edges(x[one.stack], flip[one.stack], inner[one.stack])
-                other_left, other_right = other.edges(x[other.stack], flip[other.stack], inner[other.stack])
-                before = model.NewBoolVar(f"left_{a}_{b}_{number}")
-                model.Add(one_right + need <= other_left).OnlyEnforceIf(before)
-                model.Add(other_right + need <= one_left).OnlyEnforceIf(before.Not())
-
-    # nets crossing each column boundary, held to the capacity in both stages
-    nets = sorted(set().union(*(stack.nets() for stack in stacks)))
-    largest = model.NewIntVar(0, len(nets), "largest_cut")
-    model.Add(largest <= capacity)
-    crossing = {}
-    for net in nets:
-        members = [i for i, stack in enumerate(stacks) if net in stack.nets()]
-        if len(members) < 2:
-            continue
-        low = model.NewIntVar(0, count - 1, f"low_{net}")
-        high = model.NewIntVar(0, count - 1, f"high_{net}")
-        model.AddMinEquality(low, [position[i] for i in members])
-        model.AddMaxEquality(high, [position[i] for i in members])
-        for boundary in range(count - 1):
-            before = model.NewBoolVar(f"before_{net}_{boundary}")
-            after = model.NewBoolVar(f"after_{net}_{boundary}")
-            model.Add(low <= boundary).OnlyEnforceIf(before)
-            model.Add(low > boundary).OnlyEnforceIf(before.Not())
-            model.Add(high > boundary).OnlyEnforceIf(after)
-            model.Add(high <= boundary).OnlyEnforceIf(after.Not())
-            cross = model.NewBoolVar(f"cross_{net}_{boundary}")
-            model.AddMultiplicationEquality(cross, [before, after])
-            crossing.setdefault(boundary, []).append(cross)
-    for boundary, literals in crossing.items():
-        model.Add(sum(literals) <= largest)
+    def solution(solver, order, sites):
+        placed = sorted(range(count), key=lambda i: solver.Value(order.position[i]))
+        flips = [bool(solver.Value(one)) for one in order.flip]
+        chosen = [solver.Value(sites.count[a, b]) for a, b in zip(placed, placed[1:])]
+        return placed, flips, chosen, column_use(rooms, placed, flips, chosen, lowered, pitch)
 
     # stage one, the width
-    saving = {key: geometry.break_gap - geometry.shared_gap(column_lengths(stacks[key[0]])[-1], column_lengths(stacks[key[1]])[0]) for key in shared}
-    breaks = sum(geometry.break_gap * next_to[key] for key in next_to)
-    width = 2 * (geometry.side + geometry.end) + sum(inner) + breaks - sum(saving[key] * shared[key] for key in shared)
-    model.Minimize(width)
-    apart = ", ".join(f"{a} and {b}" for a, b in pairs)
-    reason = f"no order keeps the diffusions of {apart} {spacing / 1000:g} um apart (HR.1)" if pairs else ""
-    reason += f"{'; or ' if reason else ''}no order keeps every column cut within {capacity} nets"
-    solver, first_status = solve(model, width_conflicts, seed, workers, "width", reason, cell.name)
-    best = solver.ObjectiveValue()
-    first_conflicts = solver.NumConflicts()
+    # each solve holds the room only at the columns that earlier solves overfilled, and its width bounds the
+    # next from below, so the first solution that fills no column beyond its room has the least width
+    active, least, conflicts = set(), 0, {"width": 0, "room": 0}
+    limits = {"width": width_conflicts, "room": room_conflicts}
 
-    # stage two, the largest column cut at that width
-    model.ClearObjective()
-    model.Add(width <= round(best))
-    model.Minimize(largest)
-    solver, second_status = solve(model, cut_conflicts, seed, workers, "cut",
-                                  f"at the least width every order has a column cut above the capacity of {capacity} tracks", cell.name)
+    def budget(stage, rounds):
+        left = limits[stage] - conflicts[stage]
+        if rounds and left <= 0:
+            raise BasaltError(f"{cell.name}: placement {stage} stage spent its {limits[stage]} conflicts in {rounds} solves "
+                              "and still overfills a column; only OPTIMAL is accepted")
+        return left
 
-    order = sorted(range(count), key=lambda i: solver.Value(position[i]))
-    flips = [bool(solver.Value(one)) for one in flip]
-    shared_at = [bool((key := (a, b)) in shared and solver.Value(shared[key])) for a, b in zip(order, order[1:])]
-    cuts = [sum(solver.Value(one) for one in crossing.get(boundary, [])) for boundary in range(count - 1)]
+    for round_number in range(settings.room_rounds):
+        model, order, sites, x, by_net, pairs, reason, crossing, width = build(active, least)
+        model.Minimize(width)
+        solver, first_status = solve(model, budget("width", round_number), settings.seed, settings.workers, "width", reason, cell.name)
+        least = round(solver.ObjectiveValue())
+        conflicts["width"] += solver.NumConflicts()
+        use = solution(solver, order, sites)[-1]
+        over = {key for key, (crossing_count, room_there) in use.items() if crossing_count > room_there}
+        if ordered or not over:
+            break
+        active |= over
+    else:
+        raise BasaltError(f"{cell.name}: placement width stage still overfills {len(over)} columns after {settings.room_rounds} solves")
+
+    # stage two, the largest overuse of room at that width, in rounds the same way
+    for round_number in range(settings.room_rounds):
+        model, order, sites, x, by_net, pairs, reason, crossing, width = build(active, least)
+        model.Add(width <= least)
+        model.Minimize(crossing.largest)
+        solver, second_status = solve(model, budget("room", round_number), settings.seed, settings.workers, "room",
+                                      "at the least width no order keeps the room of stage one", cell.name)
+        conflicts["room"] += solver.NumConflicts()
+        placed, flips, chosen, use = solution(solver, order, sites)
+        over = {key for key, (crossing_count, room_there) in use.items() if crossing_count - room_there > solver.Value(crossing.largest)}
+        if not over:
+            break
+        active |= over
+    else:
+        raise BasaltError(f"{cell.name}: placement room stage still leaves {len(over)} columns past its largest overuse "
+                          f"after {settings.room_rounds} solves")
+    largest = max([crossing_count - room_there for crossing_count, room_there in use.values()] + [-Room.MARGIN])
+
+    shared_at = [bool((key := (a, b)) in order.shared and solver.Value(order.shared[key])) for a, b in zip(placed, placed[1:])]
     predicted = {}
     if pairs:
-        starts = [solver.Value(one) for one in x]
+        starts_at = [solver.Value(one) for one in x]
         for a, b in pairs:
-            predicted[a, b] = min(distance(one, other, starts, flips, inner) for one, other in itertools.product(by_net[a], by_net[b]))
-    total = round(best)
-    cell_width = -(-total // geometry.site) * geometry.site
-    placement = Placement(order, flips, shared_at, total, cell_width, cuts,
-                          {"width": first_conflicts, "cut": solver.NumConflicts()},
-                          {"width": first_status, "cut": second_status}, inner,
+            predicted[a, b] = min(distance(one, other, starts_at, flips, inner) for one, other in itertools.product(by_net[a], by_net[b]))
+    cell_width = -(-least // geometry.site) * geometry.site
+    placement = Placement(placed, flips, shared_at, least, cell_width, boundary_cuts(rooms, placed), conflicts,
+                          {"width": first_status, "room": second_status}, inner,
                           [(a, b, predicted[tuple(sorted((a, b)))]) for a, b in cell.sensitive_pairs],
-                          {"width": width_conflicts, "cut": cut_conflicts}, capacity=capacity)
-    for boundary, index in enumerate(order[:-1]):
+                          {"width": width_conflicts, "room": room_conflicts}, [geometry.site * one for one in chosen], chosen,
+                          [(i, k, crossing_count, room_there) for (i, k), (crossing_count, room_there) in use.items()], largest,
+                          lowered, proved, unreached_vias(rooms, placed, flips, shared_at),
+                          {(i, k): column.offset for i, stack_room in enumerate(rooms) for k, column in enumerate(stack_room.columns)})
+    for boundary, index in enumerate(placed[:-1]):
         for _ in range(stacks[index].space_after):
             placement = widen(placement, cell, rules, boundary)
     return placement
+
+
+def boundary_cuts(rooms, placed):
+    """Signal nets with terminals on both sides of each boundary."""
+    nets = [set().union(*(column.terminals for column in rooms[i].columns)) for i in placed]
+    return [len(set().union(*nets[:k + 1]) & set().union(*nets[k + 1:])) for k in range(len(placed) - 1)]
 
 
 def starts(placement, cell, geometry):
@@ -339,19 +665,49 @@ def widen(placement, cell, rules, boundary):
     geometry = Geometry(rules)
     shared = list(placement.shared)
     inserted = list(placement.inserted)
+    widened = list(placement.widened)
+    split = list(placement.split)
     width = placement.width
     if shared[boundary]:
         left, right = placement.order[boundary], placement.order[boundary + 1]
         shared[boundary] = False
+        split[boundary] = True
         width += geometry.break_gap - geometry.shared_gap(column_lengths(cell.stacks[left], placement.flips[left])[-1],
                                                           column_lengths(cell.stacks[right], placement.flips[right])[0])
     else:
         inserted[boundary] += geometry.site
+        widened[boundary] += 1
         width += geometry.site
     cell_width = max(placement.cell_width + geometry.site, -(-width // geometry.site) * geometry.site)
-    widened = dataclasses.replace(placement, shared=shared, inserted=inserted, width=width, cell_width=cell_width)
-    widened.pairs = predicted_pairs(widened, cell, rules)
-    return widened
+    result = dataclasses.replace(placement, shared=shared, inserted=inserted, width=width, cell_width=cell_width, widened=widened,
+                                 split=split)
+    result.pairs = predicted_pairs(result, cell, rules)
+    return result
+
+
+def proved_sites(placement):
+    """Every pair of neighbours that a widening parted or gave a site, with its sites so far, as a least gap for a
+    new placement. A pair that a widening only split keeps no shared diffusion and no least site."""
+    proved = dict(placement.proved)
+    for boundary, (left, right) in enumerate(zip(placement.order, placement.order[1:])):
+        if placement.widened[boundary] or placement.split[boundary]:
+            count = placement.sites[boundary] + placement.widened[boundary]
+            key = (left, right) if (right, left) not in proved else (right, left)
+            proved[key] = max(proved.get(key, 0), count)
+    return proved
+
+
+def columns_within(placement, cell, rules, left, right):
+    """The (stack, column) pairs whose drawn x lies from left to right, in nm."""
+    geometry = Geometry(rules)
+    shift = (placement.cell_width - placement.width) // 2 // 5 * 5
+    at = starts(placement, cell, geometry)
+    found = set()
+    for (i, k), offset in placement.offsets.items():
+        x = shift + at[i] + (placement.inner[i] - offset if placement.flips[i] else offset)
+        if left <= x <= right:
+            found.add((i, k))
+    return frozenset(found)
 
 
 def predicted_pairs(placement, cell, rules):

@@ -86,15 +86,15 @@ TEMPLATE = {
     }),
     "cells": ("cells", "Cells", {
         "activ_to_side": ("um", "least space from a cell side to its Activ, pSD.c towards a tap or fill cell, which carries no pMOS pSD"),
-        "free_tracks_over_contacted_column": ("", "free Metal1 tracks over a contacted column"),
-        "metal2_rows_for_crossing": ("", "Metal2 rows that a net crossing a column boundary may take; with the free Metal1 tracks, the placer's cut capacity"),
         "reference_flop": ("", "the kit's flop that the placement report and the datasheets compare each flop with"),
     }),
     "placement": ("placement", "Placement (CP-SAT)", {
         "seed": ("", "solver random seed"),
         "workers": ("", "solver workers"),
         "width_conflicts": ("", "conflict limit of the first stage (least width); it must end OPTIMAL"),
-        "cut_conflicts": ("", "conflict limit of the second stage (least largest column cut at that width); it must end OPTIMAL"),
+        "room_conflicts": ("", "conflict limit of the second stage (least largest overuse of routing room at that width); it must end OPTIMAL"),
+        "sites_per_boundary": ("", "most empty sites that the solver inserts at one boundary that shares no diffusion"),
+        "room_rounds": ("", "most solves of each stage; each holds the routing room at the columns that the solves before it overfilled"),
     }),
     "routing": ("routing", "In-cell routing", {
         "rounds": ("", "most rounds of negotiated congestion before the window repair"),
@@ -106,7 +106,7 @@ TEMPLATE = {
         "windows": ("", "most windows in one sweep; a sweep that ends with a clash places the stacks again"),
         "seed": ("", "random seed of the window solves"),
         "widenings": ("", "most widenings of one cell, each one site at the boundary of a window proved full"),
-        "replacements": ("", "most placements again with the column-cut capacity lowered by one"),
+        "replacements": ("", "most placements again, each with the room lowered by one at the columns under the last window"),
     }),
     "pins": ("pins", "Pin landings", {
         "landing_side_clearance": ("um", "other nets' Metal2 keeps this distance from the long sides of a pin's Metal2 landing, "

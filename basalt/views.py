@@ -159,10 +159,15 @@ def placement_report(cell, placement, drawing, command, reference=None):
         lines.append(f"{place} {index} {int(placement.flips[index])} {','.join(d.name for d in stack.nmos.devices)} {','.join(d.name for d in stack.pmos.devices)}")
     lines += ["", "place stack inner_um"]
     lines += [f"{place} {index} {um(placement.inner[index])}" for place, index in enumerate(placement.order)]
-    lines += ["", "boundary shared cut inserted_um"]
-    lines += [f"{k} {int(shared)} {cut} {um(inserted)}" for k, (shared, cut, inserted) in enumerate(zip(placement.shared, placement.cuts, placement.inserted))]
-    lines += ["", f"largest_cut {max(placement.cuts, default=0)}", f"capacity {placement.capacity}"]
-    for stage in ("width", "cut"):
+    lines += ["", "boundary shared cut sites inserted_um"]
+    lines += [f"{k} {int(shared)} {cut} {sites} {um(inserted)}" for k, (shared, cut, sites, inserted)
+              in enumerate(zip(placement.shared, placement.cuts, placement.sites, placement.inserted))]
+    if placement.room:
+        lines += ["", "stack column crossing room"]
+        lines += [f"{i} {k} {crossing} {room}" for i, k, crossing, room in sorted(placement.room)]
+        lines += ["", f"largest_overuse {placement.largest}", f"lowered {len(placement.lowered)}"]
+        lines += [f"unreached {i} {k} {net}" for i, k, net in sorted(placement.unreached)]
+    for stage in ("width", "room"):
         lines.append(f"solver_{stage} {placement.status[stage]} conflicts {placement.conflicts[stage]} limit {placement.limits[stage]}")
     if placement.pairs:
         lines.append("")
@@ -179,7 +184,7 @@ class RoutingReport:
         self.lines = []
 
     def attempt(self, placement, negotiation):
-        self.lines += ["", f"attempt width_um {um(placement.cell_width)} capacity {placement.capacity}",
+        self.lines += ["", f"attempt width_um {um(placement.cell_width)} lowered {len(placement.lowered)}",
                        f"negotiated_rounds {negotiation.rounds_run} clashes {len(negotiation.clashes())}"]
 
     def sweep(self, result):
@@ -196,7 +201,7 @@ class RoutingReport:
         self.lines.append(f"widening boundary {boundary} width_um {um(placement.cell_width)}")
 
     def replace(self, placement):
-        self.lines.append(f"replacement capacity {placement.capacity} width_um {um(placement.cell_width)}")
+        self.lines.append(f"replacement lowered {len(placement.lowered)} width_um {um(placement.cell_width)}")
 
     def done(self, placement):
         widenings = sum(line.startswith("widening") for line in self.lines)

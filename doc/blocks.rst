@@ -104,7 +104,7 @@ utilisation of 0.90 it would have 6 gaps wide enough, and the flow stops there.
 Place and route
 ---------------
 
-.. list-table:: Place and route at the defaults, each block in its own run of ``flow.build_block``
+.. list-table:: Place and route at the defaults, each block in its own run of ``flow.build_block`` by ``make -j8 all``, with other jobs sharing the cores
    :header-rows: 1
 
    * - Block
@@ -115,18 +115,18 @@ Place and route
    * - hb_sr8_c2mos
      - 71.04 by 25.20
      - 0
-     - 13
+     - 19
      - 0.534, 0.078
    * - hb_sr8_dice
      - 132.48 by 25.20
      - 0
-     - 40
-     - 0.588, 0.164
+     - 88
+     - 0.600, 0.133
    * - hb_showcase
      - 57.12 by 25.20
      - 0
-     - 45
-     - 0.682, 0.137
+     - 85
+     - 0.691, 0.136
 
 Most of the routing time of the two blocks with DICE flops goes into the router's pin access
 analysis of hb_dff_dice_x1. signoff's routed check passes on hb_showcase with every row cell
@@ -183,8 +183,9 @@ Results
 -------
 
 The rates of both blocks below come from the benches rate_c2mos and rate_dice in
-``signoff run signoff/hb.toml`` on the build with the resized hb_dff_c2mos_x1, and the power
-of both from the power command above at each corner on the same build. The kit's figures
+``signoff run signoff/hb.toml`` on the build whose placer holds the routing room, in which
+hb_dff_dice_x1 has its guard gate turned, and the power of both from the power command above
+at each corner on the same build. The kit's figures
 come from the reference command above. Each rate is the highest passing clock of its search, and the next trial
 above it failed about 3% higher.
 
@@ -200,29 +201,29 @@ above it failed about 3% higher.
      - sg13g2_dfrbp_1 power
    * - typ_1p20V_25C
      - 2329
-     - 1619
+     - 1700
      - 2906
      - 83.9
-     - 126.0
+     - 130.9
      - 47.6
    * - slow_1p08V_125C
      - 1466
-     - 998
+     - 1049
      - 1758
      - 67.3
-     - 101.3
+     - 105.4
      - 38.4
    * - slow_1p08V_m40C
      - 1449
-     - 989
+     - 1044
      - 1648
      - 67.8
-     - 101.9
+     - 106.1
      - 38.4
 
 The specification asks for at least 1000 MHz of hb_sr8_c2mos and 800 MHz of hb_sr8_dice at
 these three corners. The hand figure of the power bench is 84.0 uW for hb_sr8_c2mos and
-136.2 uW for hb_sr8_dice at the typical corner, within 0.1% and 8% above the simulated power.
+135.9 uW for hb_sr8_dice at the typical corner, within 0.1% and 4% above the simulated power.
 hb_sr8_c2mos draws about a quarter more power than before its flop was resized for speed,
 since the larger clock inverters of every flop switch on each cycle.
 

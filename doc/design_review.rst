@@ -105,10 +105,9 @@ First review
      - Built: the router of ``basalt/route.py`` and ``basalt/repair.py`` runs Metal1 and
        Metal2 in both directions and routes hb_dff_c2mos_x1 and hb_dff_dice_x1, whose in-cell
        Metal2 of inner nets stands under OBS (CI signoff checks ``drc``, ``lvs`` and ``lef`` on
-       both). The cut constraint of ``basalt/place.py`` is tested by
-       ``test_capacity_at_least_cut_places`` and ``test_capacity_below_least_cut_refused`` in
-       ``tests/test_place.py``, and the router by ``tests/test_route.py`` and
-       ``tests/test_repair.py``.
+       both). The uniform cut constraint gave way to the routing room of each column (review
+       of the placer change, findings 28 to 32), tested in ``tests/test_room.py``, and the
+       router is tested by ``tests/test_route.py`` and ``tests/test_repair.py``.
    * - 10
      - The trim rate run alone needed well over signoff's 30-minute limit a run, and the
        whole CI work came to over 75 minutes on 8 cores.
@@ -145,7 +144,8 @@ First review
        optimal on a DICE-sized probe, and any status but OPTIMAL fails the generator.
      - high
      - Width through one shared-diffusion literal per neighbour pair, then the largest
-       column cut at that width; no summed-span objective.
+       column cut at that width; no summed-span objective. The second stage now minimises
+       the largest overuse of routing room instead of the largest cut.
      - Built: the two-stage CP-SAT placement in ``basalt/place.py``. Both stages end OPTIMAL
        within their conflict limits on hb_inv_x2 and hb_dff_c2mos_x1 in every build, and the
        placement report of each cell gives the conflicts against the limits. The tests are
@@ -221,11 +221,11 @@ routing step of the Row template document, section In-cell routing, and covered 
        ever proved.
      - high
      - A negotiated pass that converges, then a left-to-right sweep with the repaired left
-       held; a widening only on a window proved full; placement again with a lower cut
-       capacity when a sweep ends with a clash and no proof.
+       held; a widening only on a window proved full; placement again with less room under
+       the last window when a sweep ends with a clash and no proof.
      - hb_dff_dice_x1 routes by negotiation alone (``doc/runs/hb_dff_dice_x1.routing.txt``).
        ``test_full_window_widens_by_one_site_and_the_next_attempt_routes`` and
-       ``test_sweep_left_with_a_clash_places_again_with_a_lower_capacity`` in
+       ``test_sweep_left_with_a_clash_places_again_with_the_room_lowered_under_its_window`` in
        ``tests/test_repair.py``.
    * - 15
      - One attempt at the DICE flop took over four core-minutes against a budget of five
@@ -305,7 +305,9 @@ to break it on copies of the project. Its faults, each shown with a case it ran,
        that larger window.
      - ``test_full_proof_frees_the_kept_left_before_widening`` stays in as a listed miss:
        the case still widens. The flop as it was then is kept for it as the case
-       ``tests/cases/c2mos_before_resize``.
+       ``tests/cases/c2mos_before_resize_listed``, in the order that the placer gave it
+       before the routing room. The placer with the routing room places the same stacks at
+       10.08 um (``tests/cases/c2mos_before_resize``).
    * - R5
      - Placing the stacks again cannot help a cell that keeps its listed order, and the
        placer's error named neither the cell nor the cause.
@@ -479,3 +481,144 @@ The reviewer also noted two effects that are not faults. The clock input of the 
 3.2 fF to 4.4 fF at the typical corner, against 3.3 fF for sg13g2_dfrbp_1, so a clock net
 of eight flops sees a slower edge. The leakage grew by about 40 % and stays below the kit
 flop's.
+
+Review of the placer change
+---------------------------
+
+The shared design review of the placer change found five faults, after a probe in which the
+solver's order of the DICE flop never routed. Their fixes stand in the Row template document,
+section Cells and placement, and are covered as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 28 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 28
+     - The uniform cut counted no net over the stacks of the listed C2MOS order where its
+       negotiation left all six clashes, between 0.48 and 2.88 um.
+     - high
+     - The room of every column is read from the drawing. A net counts at every column it
+       spans, terminal or not, and every gate net needs a way to a Metal2 column.
+     - ``test_metal1_tracks_are_the_routers_free_nodes``,
+       ``test_metal2_rows_are_those_a_join_leaves_the_router``,
+       ``test_crossing_counts_agree_with_the_drawn_x`` and
+       ``test_listed_c2mos_order_is_flagged_between_0_48_and_2_88_um`` in
+       ``tests/test_room.py``.
+   * - 29
+     - An inserted site relieved nothing that the model read, so a site appeared only where
+       HR.1 needed one.
+     - high
+     - A site counts in the width and lets the join of the end column beside it move into
+       it, which opens Metal2 rows there, and gives a gate net a way out of its stack.
+       ``space_after`` stays in the listed flops.
+     - ``test_site_opens_rows_at_the_end_column_beside_it`` and
+       ``test_gap_offers_every_free_track_and_one_metal2_column`` in ``tests/test_room.py``,
+       ``test_sites_reach_past_the_spacing_of_a_row_without_them`` in
+       ``tests/test_place.py``. Two inverters in series now place at 2.40 um and route with
+       no window, where the uniform cut placed them at 1.92 um and a window proved that
+       width full.
+   * - 30
+     - Placing again with a capacity one below the largest cut gave every column a cap of
+       one, and sites proved by windows were dropped.
+     - medium
+     - The room is lowered by one only at the columns under the last window, and every site
+       between two stacks so far stays as a least gap while they are neighbours.
+     - ``test_room_is_lowered_only_at_the_given_columns`` in ``tests/test_place.py``,
+       ``test_sweep_left_with_a_clash_places_again_with_the_room_lowered_under_its_window``
+       in ``tests/test_repair.py``, ``test_replacement_keeps_a_proved_site`` in
+       ``tests/test_room.py``.
+   * - 31
+     - Nothing showed that a free order of a DICE-class flop fits the generation budget.
+     - medium
+     - Both stages measured on hb_dff_dice_x1 and on a stack set of the trim flop's size
+       (``tests/cases/trim_sized``) before ``ordered`` is removed.
+     - Measured, and not met: see ``signoff/pending``, rows ``order:hb_dff_dice_x1`` and
+       ``order:hb_dff_c2mos_x1``. Both flops keep their listed order.
+   * - 32
+     - A site at a shared boundary was drawn as a split 0.89 um wide while the model counted
+       0.48 um, so pairs across it were drawn closer than predicted.
+     - low
+     - Sites only at boundaries that share no diffusion. A widening at a shared boundary
+       still splits it and counts the split's own width.
+     - ``test_site_is_refused_at_a_shared_boundary`` and ``test_node_pairs_hold_with_sites``
+       in ``tests/test_room.py``; ``spacing_model`` in CI signoff.
+
+Review of the placer as built
+-----------------------------
+
+One fresh reviewer read the requirements, the issue and the change, ran the placer on copies
+of both flops with ``ordered`` and ``space_after`` removed, and showed seven faults, each
+with a script that it ran. Five are fixed. P1 and P7 pull the vertical count in opposite
+directions and stay open in ``signoff/pending`` under ``review4``, and both flops keep
+their listed order while they do.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 28 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - The model counts no join, via or landing against the Metal2 columns. The solver's
+       order of hb_dff_c2mos_x1 at 10.08 um had no overuse and every gate reached, yet
+       negotiation left 41 clashes there, where X, CLKB and CLKI could leave only through
+       one break with no column a pitch clear of both joins beside it.
+     - high
+     - Not fixed. Counted as the shared design first wrote it, one column each, the listed
+       orders fall 6 and 7 columns short though both route. A count that the router's
+       graph confirms is the next step.
+     - ``review4:vertical_room`` in ``signoff/pending``; rows ``order:hb_dff_c2mos_x1`` and
+       ``order:hb_dff_dice_x1``.
+   * - P2
+     - One site beside two facing joins opened Metal2 rows for both, though the site's one
+       column can take only one of them.
+     - medium
+     - One site moves one join. Where a single site faces two, the model chooses, and the
+       count of a placement moves the join that leaves the smaller overuse. The gap's
+       Metal2 columns are counted on the drawn gap.
+     - ``test_one_site_moves_one_of_two_facing_joins`` and
+       ``test_gap_offers_every_free_track_and_one_metal2_column`` in ``tests/test_room.py``.
+   * - P3
+     - Lowering the room by one under a window often left the placement as it was, and a
+       second re-placement repeated the first.
+     - medium
+     - Each column under the window gets one less than the nets that crossed it, and a
+       re-placement that gives the same placement stops the build with the window named.
+     - ``test_sweep_left_with_a_clash_places_again_with_the_room_lowered_under_its_window``
+       in ``tests/test_repair.py``.
+   * - P4
+     - The conflict limit held each solve, so a stage of twelve rounds could spend twelve
+       limits, and the report gave more conflicts than its limit.
+     - medium
+     - Each solve gets what is left of its stage's limit, and a stage that has spent it
+       stops the build.
+     - ``test_refused_in_process`` with limits of 0 and 1 for each stage in
+       ``tests/test_generate.py``; the report gives each stage's conflicts against its
+       limit.
+   * - P5
+     - A site proved between two stacks held only with the same one on the left, so the
+       mirrored order dropped it, and the test accepted that.
+     - medium
+     - The least gap holds while the two stand side by side in either order.
+     - ``test_replacement_keeps_a_proved_site`` in ``tests/test_room.py``, both orders.
+   * - P6
+     - A widening that split a shared diffusion was not carried into the next placement,
+       which shared the same pair again.
+     - low
+     - A split pair shares no diffusion while its stacks stand side by side.
+     - ``test_replacement_keeps_a_split_apart`` in ``tests/test_room.py``.
+   * - P7
+     - The via rule finds CLKB and CLKI of the landed hb_dff_dice_x1 without a Metal2
+       column at stack 0, though the flop routes with both vias on that gate column and
+       A0 joined on other rows.
+     - low
+     - Not fixed. The rule is reported, not held, for a cell in its listed order.
+     - ``review4:via_rule`` in ``signoff/pending``.

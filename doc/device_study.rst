@@ -561,7 +561,7 @@ hb_dff_c2mos_x1 reaches 0.92 to 0.97 of the kit flop's rate, short of the 1.0 th
 library aims at, and ``signoff/pending`` names the ratio of each corner. Its falling clock to
 Q at the typical corner is the sum of five stages of 39 to 64 ps each by hand, and the
 simulation lies 6 % above it. Hold is safe at the fast corner, with about 150 ps to spare for
-hb_dff_c2mos_x1 and about 180 ps for hb_dff_dice_x1.
+hb_dff_c2mos_x1 and about 160 ps for hb_dff_dice_x1.
 
 Speed of the C2MOS flop
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -618,8 +618,10 @@ track less inserted space in the master latch. With the guard gate alone it ran 
 and was stopped. The clock inverters alone, at the template's
 widest fingers, routed at 22.08 um with one track less space after the stage of A1.
 ``python3 benches/cell_chain.py --corners typ_1p20V_25C slow_1p08V_125C --flops
-hb_dff_dice_x1 --extracted FOLDER``, on that cell's extracted netlist, gave the DICE chain the
-same 1792 MHz at the typical corner and 1131 MHz at slow_1p08V_125C, against 1104 MHz in the
-table above, one step of the search.
-That gain was not worth the larger clock load, so hb_dff_dice_x1 keeps its sizes. The rest of
+hb_dff_dice_x1 --extracted FOLDER``, on that cell's extracted netlist, gave the DICE chain
+1792 MHz at the typical corner and 1131 MHz at slow_1p08V_125C, against 1792 and 1104 MHz
+for the flop as it was then, one step of the search at the slow corner.
+That gain was not worth the larger clock load, so hb_dff_dice_x1 keeps its sizes. The placer
+of the routing room has since turned the guard gate of the flop, with its listed order and
+sizes kept, and the table above gives it 1833 and 1158 MHz. The rest of
 the change waits for cells wider than 23 um, and ``signoff/pending`` names it.

@@ -94,9 +94,10 @@ widened by one site at the window's most crowded stack boundary, the one with th
 crossing it and the lowest index on a tie, and routed again. The widening keeps the solved
 order and flips, and a shared diffusion at that boundary is split, so no distance between two
 nodes shrinks, HR.1 included. A sweep that ends with a clash and no window proved full
-places the stacks again with the column-cut capacity one below the largest cut of the
-placement. Widenings and placements are bounded by ``routing.widenings`` and
-``routing.replacements``. A widening that would take the cell past
+places the stacks again with the room lowered by one at the columns under the last window,
+and every site between two stacks so far, widenings included, stays as a least number of
+sites between them while they are neighbours. Widenings and placements are bounded by
+``routing.widenings`` and ``routing.replacements``. A widening that would take the cell past
 ``tap.widest_untapped_cell`` stops the build and names the cell, because no cell carries tap
 columns of its own yet.
 
@@ -209,18 +210,96 @@ Cells and placement
 
 .. include:: tables/template_placement.rst
 
-The placer (``basalt/place.py``) runs CP-SAT in two stages with these settings. The first
-finds the least width, the second the least largest column cut at that width, and both hold
-every column cut to the capacity and every sensitive pair to HR.1. Each must end OPTIMAL
-within its conflict limit, and any other status stops the build with the solver's status in
-the message.
+The placer (``basalt/place.py``) chooses the order, the flips, the shared diffusions and the
+empty sites of the stacks with CP-SAT, on one worker with a fixed seed and a conflict limit
+for each solve. Its model has four parts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Part
+     - What it holds
+   * - order and sharing
+     - One position and one flip for each stack. Neighbours share a diffusion where their
+       facing terminals carry the same nets and their fingers are equally wide, and a
+       diffusion break stands between them otherwise. Identical stacks keep their source
+       order, and of a row and its mirror image only one is searched.
+   * - sites
+     - Up to ``sites_per_boundary`` empty sites at a boundary that shares no diffusion. Each
+       site counts in the width.
+   * - node-pair spacing
+     - HR.1 between the drain diffusions of every sensitive pair, in nm from the geometry
+       that the drawing uses, with the sites in the distances.
+   * - routing room
+     - The room at every terminal column of the row, described below.
+
+Routing room
+~~~~~~~~~~~~
+
+The room of each kind of stack is read from the stack drawn alone by the generator's own
+drawing code (``basalt/room.py``). Every terminal column, gate or contacted diffusion,
+gives three figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Figure
+     - Reading
+   * - Metal1 tracks
+     - Tracks whose wire keeps M1.b from every drawn shape at that column. A strap gate and a
+       contacted diffusion beside it leave none, split gates leave the two middle tracks.
+   * - Metal2 rows
+     - Rows left open by the stack's output joins within a Metal2 pitch. A join runs on
+       Metal2 from the highest track of its lower strip to the lowest track of its upper
+       strip, so beside an inverter's output only the rows at 0.42, 4.20 and 4.62 um stay
+       open.
+   * - reopened rows
+     - Rows that open when the join of an end column moves into an empty site beside it.
+
+A net that has terminals on both sides of a column, in other stacks or in the same stack,
+crosses it, unless it has a terminal within a Metal2 pitch of the column in that stack and
+so reaches the column on its own metal. The nets crossing a column may not outnumber its
+tracks and open rows, with the reopened rows added where a site stands beside the end
+column. Every gate net also needs a way to a Metal2 column. It takes one at its own column
+or at another column of its stack that no other net's join stands within a pitch of, at an
+end column whose side shares no diffusion, or through a side of the stack that its Metal1
+leaves by, where that side is neither shared nor the cell's edge. The ways are traced on
+the drawing.
+
+An empty site offers 9 Metal1 tracks and one Metal2 column (``room.gap``). No net needs
+more tracks than that at a site, so a site relieves the room only through the joins and
+gate nets beside it.
+
+The design's first count of the Metal2 columns, one column for every join, every via onto a
+gate and every pin landing, found the listed order of hb_dff_c2mos_x1 6 columns short and
+that of hb_dff_dice_x1 7 columns short in a 3 um window, though both route, the DICE flop
+without a window. Gate nets leave their stacks on Metal1 along their own tracks, which that
+count cannot see, so the placer holds the way of each gate net instead.
+
+Solving
+~~~~~~~
+
+The first stage minimises the cell width, the second keeps that width and
+minimises the largest overuse of room at any column, which is negative where every column
+has room to spare (down to ``-2``). Each stage is solved in rounds. A round holds the
+crossing count only at the columns that earlier rounds overfilled, and its width bounds the
+next round from below, so the first round whose solution overfills no column has found the
+least width. The rounds of a stage are bounded by ``room_rounds``. Each solve must end
+OPTIMAL within its conflict limit, and any other status stops the build with the solver's
+status in the message.
 
 A cell description may set ``ordered = true``. Its stacks then keep the order in which the
-description lists them, and the solver chooses only the flips and the shared diffusions. A
-stack of such a cell may give ``space_after``, a number of empty sites placed after it and
-inserted the way a widening is, so that a dense cell leaves room for routing where its
-designer knows it needs it. The placement report, ``doc/runs/NAME.placement.txt``, gives
-the inserted space at each boundary.
+description lists them, the solver chooses only the flips and the shared diffusions, and no
+site is inserted. A stack of such a cell may give ``space_after``, a number of empty sites
+placed after it the way a widening places them. The room of such a cell is reported but not
+held.
+
+The placement report, ``doc/runs/NAME.placement.txt``, gives the order, the shared
+diffusions, the sites and all inserted space at each boundary, the crossing count and room
+of every column, the largest overuse, the gate nets without a Metal2 column, and each
+stage's status and conflicts.
 
 Kit rules
 ---------

@@ -36,8 +36,8 @@ REFUSED = [
     pytest.param("pin_not_table", {}, r"pin A must be a table", id="pin_not_table"),
     pytest.param("conflict_limit", {"width_conflicts": 0}, stage_stopped("width", 0), id="width_conflicts_0"),
     pytest.param("conflict_limit", {"width_conflicts": 1}, stage_stopped("width", 1), id="width_conflicts_1"),
-    pytest.param("conflict_limit", {"cut_conflicts": 0}, stage_stopped("cut", 0), id="cut_conflicts_0"),
-    pytest.param("conflict_limit", {"cut_conflicts": 1}, stage_stopped("cut", 1), id="cut_conflicts_1"),
+    pytest.param("conflict_limit", {"room_conflicts": 0}, stage_stopped("room", 0), id="room_conflicts_0"),
+    pytest.param("conflict_limit", {"room_conflicts": 1}, stage_stopped("room", 1), id="room_conflicts_1"),
 ]
 
 
@@ -140,7 +140,7 @@ def test_conflict_case_optimal_at_template_limits():
     assert len(cell.stacks) == 7
 
     placement = place.place(cell, rules)
-    assert placement.status == {"width": "OPTIMAL", "cut": "OPTIMAL"}
+    assert placement.status == {"width": "OPTIMAL", "room": "OPTIMAL"}
 
 
 @pytest.mark.parametrize(("folder", "first"), [(None, "XN0"), (CASES / "inv_x2_reversed", "XN1")], ids=["cells", "reversed"])
@@ -151,7 +151,7 @@ def test_inverter_stacks_share_diffusion(folder, first):
 
     placement = place.place(cell, rules)
     assert placement.shared == [True]
-    assert placement.status == {"width": "OPTIMAL", "cut": "OPTIMAL"}
+    assert placement.status == {"width": "OPTIMAL", "room": "OPTIMAL"}
 
 
 # AN and Y of inverter_chain cannot both be routed at 1.92 um, so it takes one widening

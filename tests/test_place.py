@@ -14,10 +14,7 @@ from basalt.template import BasaltError, hardening, nm, template
 REPO = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
 
-# least largest cut of hb_dff_c2mos_x1, printed from a placement with a capacity of 100
-LEAST_CUT = 3
-
-# largest spacing in um that each case can meet, to the nm
+# largest spacing in um that each case can meet without empty sites, to the nm
 REACHABLE = [("dice_latch", 2.17), ("pair_diagonal", 2.272)]
 
 PLACE_SCRIPT = ("import sys; from basalt import cell, place; from basalt.template import template; rules = template(); "
@@ -57,30 +54,26 @@ def report(cell, placement, rules):
     return views.placement_report(cell, placement, drawing, "test").splitlines()
 
 
-# cut capacity
+# stages
 
-def test_least_largest_cut():
+def test_both_stages_end_optimal():
     cell, rules = load(None, "hb_dff_c2mos_x1")
-    assert max(place.place(cell, rules, capacity=100).cuts) == LEAST_CUT
+    placement = place.place(cell, rules)
+    assert placement.status == {"width": "OPTIMAL", "room": "OPTIMAL"}
+    assert placement.largest <= 0 or cell.description.get("ordered")
 
 
-def test_capacity_at_least_cut_places():
-    cell, rules = load(None, "hb_dff_c2mos_x1")
-    placement = place.place(cell, rules, capacity=LEAST_CUT)
-    assert max(placement.cuts) == LEAST_CUT
-    assert placement.status == {"width": "OPTIMAL", "cut": "OPTIMAL"}
-
-
-def test_capacity_below_least_cut_refused():
-    cell, rules = load(None, "hb_dff_c2mos_x1")
-    with pytest.raises(BasaltError, match=rf"placement width stage ended INFEASIBLE .*no order keeps every column cut within {LEAST_CUT - 1} nets"):
-        place.place(cell, rules, capacity=LEAST_CUT - 1)
-
-
-def test_capacity_defaults_to_template():
-    cell, rules = load(None, "hb_dff_c2mos_x1")
-    capacity = rules.cells.free_tracks_over_contacted_column + rules.cells.metal2_rows_for_crossing
-    assert place.place(cell, rules) == place.place(cell, rules, capacity=capacity)
+def test_room_is_lowered_only_at_the_given_columns():
+    cell, rules = load("inverter_chain")
+    first = place.place(cell, rules)
+    lowered = {key: 1 for key in sorted(first.offsets)[:2]}
+    again = place.place(cell, rules, lowered=lowered)
+    before = {(i, k): room for i, k, _, room in first.room}
+    after = {(i, k): room for i, k, _, room in again.room}
+    assert (again.order, again.flips, again.sites) == (first.order, first.flips, first.sites)
+    assert {key for key in after if after[key] != before[key]} == set(lowered)
+    assert all(after[key] == before[key] - 1 for key in lowered)
+    assert again.lowered == lowered
 
 
 # sensitive pairs in the description
@@ -118,9 +111,14 @@ def test_possible_spacing_met():
     assert all(predicted >= 1200 for _, _, predicted in placement.pairs)
 
 
+def without_sites(case, rules_with):
+    cell, _ = load(case)
+    return cell, rules_with(sites_per_boundary=0)
+
+
 @pytest.mark.parametrize(("case", "reachable"), REACHABLE)
-def test_reachable_spacing_places(case, reachable):
-    cell, rules = load(case)
+def test_reachable_spacing_places(case, reachable, rules_with):
+    cell, rules = without_sites(case, rules_with)
     placement = place.place(cell, rules, spacing_um=reachable)
     assert min(predicted for _, _, predicted in placement.pairs) >= nm(reachable)
 
@@ -140,17 +138,26 @@ def test_reachable_spacing_is_the_best_drawn():
 
 @pytest.mark.parametrize("step", [0.001, 0.01])
 @pytest.mark.parametrize(("case", "reachable"), REACHABLE)
-def test_past_reachable_spacing_refused(case, reachable, step):
-    cell, rules = load(case)
+def test_past_reachable_spacing_refused(case, reachable, step, rules_with):
+    cell, rules = without_sites(case, rules_with)
     with pytest.raises(BasaltError, match=r"placement width stage ended INFEASIBLE"):
         place.place(cell, rules, spacing_um=reachable + step)
 
 
-def test_pair_order_gives_same_least_spacing():
-    cell, rules = load("dice_latch")
+@pytest.mark.parametrize(("case", "reachable"), REACHABLE)
+def test_sites_reach_past_the_spacing_of_a_row_without_them(case, reachable):
+    cell, rules = load(case)
+    placement = place.place(cell, rules, spacing_um=reachable + 0.2)
+    assert sum(placement.sites) >= 1
+    assert min(predicted for _, _, predicted in placement.pairs) >= nm(reachable + 0.2)
+
+
+def test_pair_order_gives_same_least_spacing(rules_with):
+    cell, rules = without_sites("dice_latch", rules_with)
     turned, _ = load("dice_latch_reversed")
-    first = place.place(cell, rules, spacing_um=1.2)
-    second = place.place(turned, rules, spacing_um=1.2)
+    # at 1.0 um the two pairs stand at different spacings, so the least of them is not simply the first
+    first = place.place(cell, rules, spacing_um=1.0)
+    second = place.place(turned, rules, spacing_um=1.0)
     assert len({predicted for _, _, predicted in first.pairs}) == 2
     assert [line for line in report(cell, first, rules) if line.startswith("min_pair_um")] == \
            [line for line in report(turned, second, rules) if line.startswith("min_pair_um")]
@@ -174,9 +181,9 @@ def test_report_lists_inner_widths_and_pairs():
 
     inner = lines.index("place stack inner_um")
     assert lines[inner + 1:inner + 5] == [f"{position} {index} 0.13" for position, index in enumerate(placement.order)]
-    assert "boundary shared cut inserted_um" in lines
-    assert f"largest_cut {max(placement.cuts)}" in lines
-    assert [line.split()[0] for line in lines if line.startswith("solver_")] == ["solver_width", "solver_cut"]
+    assert "boundary shared cut sites inserted_um" in lines
+    assert f"largest_overuse {placement.largest}" in lines
+    assert [line.split()[0] for line in lines if line.startswith("solver_")] == ["solver_width", "solver_room"]
 
     pairs = [line for line in lines if line.startswith("pair ")]
     assert pairs == [f"pair {first} {second} {views.um(predicted)}" for first, second, predicted in placement.pairs]

@@ -23,7 +23,7 @@ def route_case(case, rules):
 
 
 def test_full_window_widens_by_one_site_and_the_next_attempt_routes():
-    cell, placement, routed, drawing, report = route_case("inverter_pair_pins", template())
+    cell, placement, routed, drawing, report = route_case("inverter_pair_pins_ordered", template())
     assert "INFEASIBLE" in report
     assert re.search(r"^sweep full$", report, re.M)
     assert routed.cell_width == placement.cell_width + 480 == drawing.width
@@ -33,25 +33,29 @@ def test_full_window_widens_by_one_site_and_the_next_attempt_routes():
     assert report.rstrip().endswith("routed_width_um 2.4\nwidenings 1\nreplacements 0")
 
 
-def test_sweep_left_with_a_clash_places_again_with_a_lower_capacity(monkeypatch):
+def test_sweep_left_with_a_clash_places_again_with_the_room_lowered_under_its_window(monkeypatch):
     real_place = place.place
-    capacities = []
+    calls = []
 
-    def placed(cell, rules, width_conflicts=None, cut_conflicts=None, capacity=None, spacing_um=None):
-        capacities.append(capacity)
-        return real_place(cell, rules, width_conflicts, cut_conflicts, capacity, spacing_um)
+    def placed(cell, rules, width_conflicts=None, room_conflicts=None, lowered=None, proved=None, spacing_um=None):
+        calls.append((lowered, proved))
+        return real_place(cell, rules, width_conflicts, room_conflicts, lowered, proved, spacing_um)
 
-    monkeypatch.setattr(repair, "sweep", lambda *arguments, **keywords: repair.Sweep([], "conflict"))
+    window = repair.Window(960, 2880, ["OUT"], "INFEASIBLE")
+    monkeypatch.setattr(repair, "sweep", lambda *arguments, **keywords: repair.Sweep([window], "conflict"))
     monkeypatch.setattr(place, "place", placed)
     rules = template()
     cell = cells.load("hb_case", CASES / "c2mos_before_resize", rules)
     placement = place.place(cell, rules)
-    lowered = min(placement.capacity, max(placement.cuts)) - 1
+    under = place.columns_within(placement, cell, rules, 960, 2880)
+    assert under
 
-    # the flop's least largest cut is its cut at the least width, so the placer refuses the lower capacity
-    with pytest.raises(BasaltError, match=f"no order keeps every column cut within {lowered} nets"):
+    # every sweep ends with the same clash, so the placements run out or the room lowered there changes nothing
+    with pytest.raises(BasaltError, match=r"nets still clash last in the window from 0\.96 to 2\.88 um \(nets OUT\)"):
         generate.route_cell(cell, rules, placement, views.RoutingReport(cell))
-    assert capacities == [None, lowered]
+    crossing = {(i, k): (count, room) for i, k, count, room in placement.room}
+    assert set(calls[1][0]) == under
+    assert all(room - calls[1][0][key] < count for key, (count, room) in crossing.items() if key in under)
 
 
 def test_cell_in_listed_order_is_not_placed_again(monkeypatch):
@@ -65,16 +69,16 @@ def test_cell_in_listed_order_is_not_placed_again(monkeypatch):
                    "(listed miss)")
 def test_full_proof_frees_the_kept_left_before_widening(rules_with):
     # with three rounds of negotiation the sweep meets a window whose kept left leaves no room, while the cell
-    # routes at its placed width
+    # routes at its placed width; the case keeps the order that the placer gave before the routing room
     rules = rules_with(rounds=3, patience=3)
-    _, placement, routed, _, report = route_case("c2mos_before_resize", rules)
+    _, placement, routed, _, report = route_case("c2mos_before_resize_listed", rules)
     assert routed.cell_width == placement.cell_width, report
 
 
 def test_conflict_limit_too_low_fails_with_the_window_named(rules_with):
     rules = rules_with(window_conflicts=0)
     with pytest.raises(BasaltError, match=r"hb_case: the window from [\d.]+ to [\d.]+ um \(nets [A-Z, ]+\) ended UNKNOWN after \d+ conflicts \(limit 0\)"):
-        route_case("inverter_chain", rules)
+        route_case("inverter_chain_ordered", rules)
 
 
 def test_cell_clean_after_negotiation_calls_no_window_solve(monkeypatch):
@@ -89,13 +93,13 @@ def test_cell_clean_after_negotiation_calls_no_window_solve(monkeypatch):
 def test_widening_past_the_widest_untapped_cell_stops_with_the_cell_named(rules_with):
     rules = rules_with(widest_untapped_cell=2.0)
     with pytest.raises(BasaltError, match=r"hb_case: a widening at boundary 0 would make the cell 2.4 um wide, past the widest untapped cell of 2 um"):
-        route_case("inverter_pair_pins", rules)
+        route_case("inverter_pair_pins_ordered", rules)
 
 
 def test_widenings_spent_fail_with_the_window_named(rules_with):
     rules = rules_with(widenings=0)
     with pytest.raises(BasaltError, match=r"hb_case: the window from [\d.]+ to [\d.]+ um \(nets [A-Z, ]+\) is proved full, and all 0 widenings are spent"):
-        route_case("inverter_pair_pins", rules)
+        route_case("inverter_pair_pins_ordered", rules)
 
 
 def generate_case(case, out, hash_seed):
@@ -107,7 +111,7 @@ def generate_case(case, out, hash_seed):
 
 def test_window_solve_repeats_under_two_hash_seeds(tmp_path):
     for seed in ("1", "2"):
-        generate_case("inverter_chain", tmp_path / seed, seed)
+        generate_case("inverter_chain_ordered", tmp_path / seed, seed)
     report = (tmp_path / "1" / "gds" / "hb_case.routing.txt").read_text()
     assert "window" in report
     for view in ("lef/hb_case.lef", "gds/hb_case.routing.txt", "gds/hb_case.placement.txt"):

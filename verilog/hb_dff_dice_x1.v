@@ -10,8 +10,8 @@ module hb_dff_dice_x1 (D, CLK, Q);
   assign Q = IQ;
 
   specify
-    (posedge CLK => (Q +: D)) = (0.363, 0.4711);
-    $hold(posedge CLK, D, 0.0606);
-    $setup(D, posedge CLK, 0.1194);
+    (posedge CLK => (Q +: D)) = (0.3476, 0.4608);
+    $hold(posedge CLK, D, 0.0705);
+    $setup(D, posedge CLK, 0.1126);
   endspecify
 endmodule

@@ -64,7 +64,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/hb.toml` is signed 
 
 | Path | Content |
 |---|---|
-| basalt/ | the Python package: generate, place, route, layout, views, tables, ngspice runs, the rate search, the characteriser, Verilog, datasheets and the HR.1 spacing measurement (basalt/measure) |
+| basalt/ | the Python package: generate, place, the routing room of each stack, route, layout, views, tables, ngspice runs, the rate search, the characteriser, Verilog, datasheets and the HR.1 spacing measurement (basalt/measure) |
 | cells/ | schematics and cell descriptions |
 | tech/ | template.toml, hardening.toml, hardening.drc |
 | lef/, cdl/, verilog/ | committed views, each written by `python -m basalt.generate` |
