@@ -84,7 +84,7 @@ def load(name, folder=None, template=None):
     spice, toml = source_paths(name, folder)
     circuit = schematic.read(spice, name)
     description = load_toml(toml)
-    unknown = set(description) - {"kind", "sites", "pins", "stack", "storage", "sensitive_pairs", "hold_devices", "ff", "ordered", "tie_column"}
+    unknown = set(description) - {"kind", "sites", "pins", "stack", "storage", "sensitive_pairs", "hold_devices", "ff", "ordered", "tie_column", "tap_columns"}
     if unknown:
         raise BasaltError(f"{toml}: unknown keys {', '.join(sorted(unknown))}")
     kind = description.get("kind")
@@ -108,6 +108,8 @@ def load(name, folder=None, template=None):
     for port in circuit.ports:
         if port not in pins and port not in SUPPLIES:
             raise BasaltError(f"{toml}: the schematic's port {port} has no pin entry")
+    if not isinstance(description.get("tap_columns", False), bool) or ("tap_columns" in description and kind != "logic"):
+        raise BasaltError(f"{toml}: tap_columns is true or false, and only a logic cell may carry tap columns of its own")
     ordered = description.get("ordered", False)
     if not isinstance(ordered, bool):
         raise BasaltError(f"{toml}: ordered must be true or false")

@@ -14,23 +14,28 @@ def route_cell(cell, rules, placement, report):
     settings = rules.routing
     height = nm(rules.site.height)
     widest = nm(rules.tap.widest_untapped_cell)
+    taps_allowed = bool(cell.description.get("tap_columns"))
     widenings = replacements = 0
     while True:
-        drawing = layout.Drawing(cell.name, placement.cell_width, height)
+        # a cell past the widest untapped width is drawn with tap columns of its own, and widenings and
+        # re-placements work on the placement without them
+        drawn = place.with_taps(placement, cell, rules)
+        drawing = layout.Drawing(cell.name, drawn.cell_width, height)
         layout.frame(drawing, rules)
-        layout.devices(drawing, cell, placement, rules)
+        layout.devices(drawing, cell, drawn, rules)
+        layout.own_taps(drawing, drawn, rules)
         graph = route.Graph(drawing, rules, cell.pins)
         negotiation = route.Negotiation(graph, cell, settings.rounds, patience=settings.patience)
         negotiation.run()
-        report.attempt(placement, negotiation)
+        report.attempt(drawn, negotiation)
         result = repair.sweep(negotiation, drawing.boundaries, placement.cuts, settings.window_conflicts,
                               [nm(size) for size in settings.window_sizes], nm(settings.window_margin), settings.windows,
                               settings.rounds_after_window, settings.seed)
         report.sweep(result)
         if result.outcome == "routed":
             drawing.access = route.finish(drawing, graph, negotiation, cell)
-            report.done(placement)
-            return drawing, placement
+            report.done(drawn)
+            return drawing, drawn
         if result.outcome == "full":
             widenings += 1
             window = result.windows[-1]
@@ -38,7 +43,7 @@ def route_cell(cell, rules, placement, report):
                 raise BasaltError(f"{cell.name}: the window from {window.left / 1000:g} to {window.right / 1000:g} um (nets "
                                   f"{', '.join(window.nets)}) is proved full, and all {settings.widenings} widenings are spent")
             widened = place.widen(placement, cell, rules, result.boundary)
-            if widened.cell_width > widest:
+            if widened.cell_width > widest and not taps_allowed:
                 raise BasaltError(f"{cell.name}: a widening at boundary {result.boundary} would make the cell "
                                   f"{widened.cell_width / 1000:g} um wide, past the widest untapped cell of {widest / 1000:g} um")
             report.widen(result.boundary, widened)
@@ -54,7 +59,7 @@ def route_cell(cell, rules, placement, report):
                 raise BasaltError(f"{cell.name}: nets still clash{where} after {settings.replacements} placements with the room lowered")
             # each column under the window gets one track less than the nets that crossed it there, so that the new
             # placement must move a net off it
-            under = place.columns_within(placement, cell, rules, window.left, window.right)
+            under = place.columns_within(drawn, cell, rules, window.left, window.right)
             lowered = dict(placement.lowered)
             for i, k, crossing, room in placement.room:
                 if (i, k) in under:

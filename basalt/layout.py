@@ -59,6 +59,7 @@ class Drawing:
     labels: list = dataclasses.field(default_factory=list)  # (layer, text, x, y)
     access: dict = dataclasses.field(default_factory=dict)  # pin: (layer, x, y)
     boundaries: list = dataclasses.field(default_factory=list)  # x of the gap between each two neighbouring stacks
+    keepouts: list = dataclasses.field(default_factory=list)  # shapes that the router keeps clear of, never drawn
 
     def add(self, layer, box, net=None):
         self.shapes.append(Shape(layer, box, net))
@@ -96,8 +97,9 @@ def frame(drawing, rules):
     drawing.labels += [("Metal1.text", "VSS", width // 2, nm(rules.rails.vss_y)), ("Metal1.text", "VDD", width // 2, nm(rules.rails.vdd_y))]
 
 
-def tap_columns(drawing, rules, x):
-    """A ptap column from the VSS bar to the middle ptap bar and an ntap column from the middle ntap bar to the VDD bar, centred on x."""
+def tap_columns(drawing, rules, x, near_rails=False):
+    """A ptap column from the VSS bar to the middle ptap bar and an ntap column from the middle ntap bar to the VDD bar,
+    centred on x. With near_rails only the contact next to each rail is drawn, so that Metal1 tracks cross the column."""
     half = nm(rules.tap.column_width) // 2
     bars, r = rules.bars, rules.rules
     contact, space = nm(r.contact), nm(r.contact_space)
@@ -113,15 +115,23 @@ def tap_columns(drawing, rules, x):
     drawing.add("pSD", Box(x - half - psd, bars.nm("vss")[1], x + half + psd, bars.nm("middle_ptap")[0]))
     rail_vss, rail_vdd = nm(rules.rails.vss_y), nm(rules.rails.vdd_y)
     top_p = bars.nm("middle_ptap")[1] - enclosure
-    centres = [rail_vss + pitch * k for k in range(1, 40) if rail_vss + pitch * k + contact // 2 <= top_p]
+    centres = [rail_vss + pitch * k for k in range(1, 40) if rail_vss + pitch * k + contact // 2 <= top_p][:1 if near_rails else None]
     for y in centres:
         drawing.add("Cont", Box(x - contact // 2, y - contact // 2, x + contact // 2, y + contact // 2), "VSS")
     drawing.add("Metal1", Box(x - contact // 2, rail_vss, x + contact // 2, centres[-1] + contact // 2 + endcap), "VSS")
     bottom_n = bars.nm("middle_ntap")[1]
-    centres = [rail_vdd - pitch * k for k in range(1, 40) if rail_vdd - pitch * k - contact // 2 >= bottom_n]
+    centres = [rail_vdd - pitch * k for k in range(1, 40) if rail_vdd - pitch * k - contact // 2 >= bottom_n][:1 if near_rails else None]
     for y in centres:
         drawing.add("Cont", Box(x - contact // 2, y - contact // 2, x + contact // 2, y + contact // 2), "VDD")
     drawing.add("Metal1", Box(x - contact // 2, centres[-1] - contact // 2 - endcap, x + contact // 2, rail_vdd), "VDD")
+
+
+def own_taps(drawing, placement, rules):
+    """The tap columns of a wide cell, with Metal2 kept out of their sites, where the block's strap vias land."""
+    width = nm(rules.site.width) * rules.tap.sites
+    for left in placement.taps:
+        tap_columns(drawing, rules, left + width // 2, near_rails=True)
+        drawing.keepouts.append(Shape("Metal2", Box(left, 0, left + width, drawing.height)))
 
 
 def contact_span(low, high, contact, space):
@@ -156,7 +166,7 @@ def devices(drawing, cell, placement, rules):
     p_stub_bottom = min(p_contact_y - half - endcap, offset + pitch * ((p_contact_y - offset) // pitch) - m1_half)
 
     # columns left to right
-    x = snap((placement.cell_width - placement.width) // 2) + geometry.side + geometry.end
+    x = snap((placement.cell_width - placement.width) // 2) + placement.lead + geometry.side + geometry.end
     columns, diffusions = [], []  # diffusions: (x, {row: net}, {row: width})
     for place, index in enumerate(placement.order):
         stack = cell.stacks[index]
@@ -199,11 +209,20 @@ def devices(drawing, cell, placement, rules):
             drawing.add("Activ", Box(left, low, right, high))
         if place < len(placement.order) - 1 and placement.shared[place]:
             left = right - gap
-    if x + geometry.end + geometry.side > placement.cell_width:
-        raise BasaltError(f"{cell.name}: the drawn columns need {x + geometry.end + geometry.side} nm, more than the {placement.cell_width} nm placed")
+    right_column = geometry.site * rules.tap.sites if placement.taps else 0
+    if x + geometry.end + geometry.side + right_column > placement.cell_width:
+        raise BasaltError(f"{cell.name}: the drawn columns need {x + geometry.end + geometry.side + right_column} nm, "
+                          f"more than the {placement.cell_width} nm placed")
 
+    # the pMOS pSD stops at each tap column, as it stops at the side of an abutting hb_tap
     low, high = rules.psd.nm("pmos")
-    drawing.add("pSD", Box(0, low, drawing.width, high))
+    edges_x = [0]
+    for left in placement.taps:
+        edges_x += [left, left + geometry.site * rules.tap.sites]
+    edges_x.append(drawing.width)
+    for start, stop in zip(edges_x[::2], edges_x[1::2]):
+        if start < stop:
+            drawing.add("pSD", Box(start, low, stop, high))
 
     # gates, each with a contact in both bands
     for column in columns:

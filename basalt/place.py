@@ -144,6 +144,8 @@ class Placement:
     offsets: dict = dataclasses.field(default_factory=dict)  # (stack, column): nm from the stack's first gate, unflipped
     widened: list = dataclasses.field(default_factory=list)  # sites that widenings added at each boundary
     split: list = dataclasses.field(default_factory=list)  # boundaries whose shared diffusion a widening split
+    lead: int = 0  # nm before the first stack's side, where a tap column stands
+    taps: list = dataclasses.field(default_factory=list)  # left x in nm of each tap column of a wide cell
 
     def __post_init__(self):
         boundaries = max(0, len(self.order) - 1)
@@ -645,7 +647,7 @@ def boundary_cuts(rooms, placed):
 def starts(placement, cell, geometry):
     """The left edge of each stack's first gate, by stack index, as the drawing places it before centring."""
     found = [0] * len(cell.stacks)
-    x = geometry.side + geometry.end
+    x = placement.lead + geometry.side + geometry.end
     for place, index in enumerate(placement.order):
         if place > 0:
             previous = placement.order[place - 1]
@@ -681,6 +683,71 @@ def widen(placement, cell, rules, boundary):
     cell_width = max(placement.cell_width + geometry.site, -(-width // geometry.site) * geometry.site)
     result = dataclasses.replace(placement, shared=shared, inserted=inserted, width=width, cell_width=cell_width, widened=widened,
                                  split=split)
+    result.pairs = predicted_pairs(result, cell, rules)
+    return result
+
+
+def with_taps(placement, cell, rules):
+    """The placement as drawn: with tap columns where it is wider than the widest untapped cell, else as it is."""
+    widest = nm(rules.tap.widest_untapped_cell)
+    if placement.cell_width <= widest:
+        return placement
+    if not cell.description.get("tap_columns"):
+        raise BasaltError(f"{cell.name}: placed {placement.cell_width / 1000:g} um wide, past the widest untapped cell "
+                          f"of {widest / 1000:g} um, and its description allows no tap columns")
+    return tapped(placement, cell, rules)
+
+
+def tapped(placement, cell, rules):
+    """The placement with tap columns at the cell's left edge, every tap pitch from it and at its right edge, the
+    inner columns with empty sites beside them. A stack that would come too close to an inner column starts beyond
+    it, with the sites of its boundary after the column, and a shared diffusion there is split. Distances only grow,
+    so HR.1 still holds."""
+    geometry = Geometry(rules)
+    column = geometry.site * rules.tap.sites
+    clear = geometry.site * rules.tap.column_clearance
+    pitch = nm(rules.tap.pitch)
+    shared, inserted, split = list(placement.shared), list(placement.inserted), list(placement.split)
+    taps, target = [0], pitch
+
+    # the row keeps the offset from the block's Metal2 tracks that it has when drawn without columns, and every
+    # stack moved past a column moves by whole sites, so the router meets the same grid
+    lead = column + (placement.cell_width - placement.width) // 2 // 5 * 5
+    x = lead + geometry.side + geometry.end
+    room = pitch - column - 2 * clear
+    for place_number, index in enumerate(placement.order):
+        reach = 2 * (geometry.end + geometry.side) + placement.inner[index]
+        if reach > room:
+            raise BasaltError(f"{cell.name}: stack {index} needs {reach / 1000:g} um with its sides, more than the "
+                              f"{room / 1000:g} um between two tap columns and their clearance, so the cell cannot keep the tap pitch")
+        if place_number > 0:
+            boundary = place_number - 1
+            previous = placement.order[boundary]
+            end_of_previous = x
+            if shared[boundary]:
+                x += geometry.shared_gap(column_lengths(cell.stacks[previous], placement.flips[previous])[-1],
+                                         column_lengths(cell.stacks[index], placement.flips[index])[0])
+            else:
+                x += geometry.break_gap + inserted[boundary]
+            if x + placement.inner[index] + geometry.end + geometry.side > target - clear:
+                if shared[boundary]:
+                    shared[boundary], split[boundary] = False, True
+                    x = end_of_previous + geometry.break_gap + inserted[boundary]
+                past = target + column + clear + geometry.side + geometry.end - (end_of_previous + geometry.break_gap)
+                moved = -(-past // geometry.site) * geometry.site
+                x += moved
+                inserted[boundary] += moved
+                taps.append(target)
+                target += pitch
+        x += placement.inner[index]
+
+    # the right column starts on the next tap position where it would otherwise stand across it
+    right = -(-(x + geometry.end + geometry.side) // geometry.site) * geometry.site
+    if right < target < right + column:
+        right = target
+    taps.append(right)
+    result = dataclasses.replace(placement, shared=shared, inserted=inserted, split=split, width=right + column,
+                                 cell_width=right + column, lead=lead, taps=taps)
     result.pairs = predicted_pairs(result, cell, rules)
     return result
 

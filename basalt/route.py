@@ -189,7 +189,8 @@ class Graph:
     def __init__(self, drawing, rules, pins):
         self.grid = g = Grid(drawing, rules)
         self.width = drawing.width
-        self.fixed = [shape for shape in drawing.shapes if shape.layer in ROUTED]
+        self.drawn = [shape for shape in drawing.shapes if shape.layer in ROUTED]
+        self.fixed = self.drawn + list(drawing.keepouts)
         self.pins = sorted(pins)
         self.build_resources()
         self.build_conflicts()
@@ -762,6 +763,12 @@ def check(drawing, grid):
             if odd:
                 where = odd[0].bbox().center()
                 raise BasaltError(f"{drawing.name}: a Via1 cut at ({where.x / 1000:g}, {where.y / 1000:g}) um is not {size} nm square")
+        for keepout in (shape.box for shape in drawing.keepouts if shape.layer == layer):
+            near = everything.interacting(region([keepout]).sized(grid.spacing[layer] - 1))
+            if not near.is_empty():
+                where = next(near.each()).bbox().center()
+                raise BasaltError(f"{drawing.name}: routed {layer} at ({where.x / 1000:g}, {where.y / 1000:g}) um comes within "
+                                  f"{grid.spacing[layer]} nm of a tap column's site")
         for net, mine in sorted(nets.items(), key=lambda item: str(item[0])):
             others = region(shape.box for shape in drawing.on(layer) if shape.net != net)
             touching = mine.interacting(others)
@@ -777,7 +784,7 @@ def check(drawing, grid):
 
 def finish(drawing, graph, negotiation, cell):
     """Draw the routes, check them, and give each pin its landing. Returns {pin: (layer, x, y)} for the pin labels."""
-    drawing.shapes = [shape for shape in drawing.shapes if shape.layer not in ROUTED] + graph.fixed
+    drawing.shapes = [shape for shape in drawing.shapes if shape.layer not in ROUTED] + graph.drawn
     drawing.shapes += drawn_shapes(graph, negotiation.routes)
     check(drawing, graph.grid)
     access = {}

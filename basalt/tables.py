@@ -79,6 +79,7 @@ TEMPLATE = {
         "column_width": ("um", "Activ width of a tap column (HR.2 is the least)"),
         "pitch": ("um", "hb_tap at both row ends and inserted at this pitch"),
         "widest_untapped_cell": ("um", "a cell wider than this carries tap columns of its own"),
+        "column_clearance": ("", "empty sites on each side of a wide cell's inner tap columns"),
     }),
     "fill": ("fill", "Fill cells", {
         "cells": ("", "fill cells: guard bars, wells and implants, and tap columns where the cell asks for them"),

@@ -153,7 +153,10 @@ def placement_report(cell, placement, drawing, command, reference=None):
     if reference:
         name, theirs = reference
         lines += [f"reference {name} area_um2 {theirs:.4f}", f"area_over_reference {area / theirs:.3f}"]
-    lines += [f"columns_width_um {um(placement.width)}", "", "order stack flip nmos pmos"]
+    lines += [f"columns_width_um {um(placement.width)}"]
+    if placement.taps:
+        lines.append(f"tap_columns_um {' '.join(um(left) for left in placement.taps)}")
+    lines += ["", "order stack flip nmos pmos"]
     for place, index in enumerate(placement.order):
         stack = cell.stacks[index]
         lines.append(f"{place} {index} {int(placement.flips[index])} {','.join(d.name for d in stack.nmos.devices)} {','.join(d.name for d in stack.pmos.devices)}")

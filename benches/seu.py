@@ -45,6 +45,9 @@ TRANSIENT = "tran 1p {end} 0 5p"
 # signoff counts a command bench as one core, so its pool stays small
 JOBS = 4
 
+# inputs other than clock and data, held at these levels; trim is off at the corners where upsets are judged
+STATIC = {"CB": 1}
+
 
 def seconds(value):
     return f"{value:.12g}"
@@ -99,10 +102,11 @@ class Flop:
     clock: str
     data: str
     output: str
+    static: dict = dataclasses.field(default_factory=dict)  # pin: level
 
 
-def flop(name, netlists):
-    cell = cells.load(name)
+def flop(name, netlists, folder=None):
+    cell = cells.load(name, folder)
     if not cell.storage:
         raise BasaltError(f"{name} lists no storage nodes in its description")
     if not cell.description.get("ff"):
@@ -118,7 +122,13 @@ def flop(name, netlists):
     missing = [node for node in cell.storage if node.lower() not in found.nets]
     if missing:
         raise BasaltError(f"{ngspice.shown(found.path)}: the storage nodes {' '.join(missing)} of {name} are no nets of its .subckt")
-    return Flop(name, found, list(cell.storage), state["clocked_on"], state["next_state"], outputs[0])
+    others = sorted(pin for pin, entry in cell.pins.items()
+                    if entry["direction"] == "input" and pin not in (state["clocked_on"], state["next_state"]))
+    unheld = [pin for pin in others if pin not in STATIC]
+    if unheld:
+        raise BasaltError(f"{name}: the input {' '.join(unheld)} has no level to hold while upsets are judged")
+    return Flop(name, found, list(cell.storage), state["clocked_on"], state["next_state"], outputs[0],
+                {pin: STATIC[pin] for pin in others})
 
 
 def dice_flops(path=LIBRARY):
@@ -138,6 +148,7 @@ def inner(node):
 def source_lines(target, vdd):
     ports = " ".join(port.lower() for port in target.netlist.ports)
     return [f".include {target.netlist.path.resolve()}", OPTIONS, f"vvdd vdd 0 {vdd:.6g}", "vvss vss 0 0",
+            *(f"v{pin.lower()} {pin.lower()} 0 {level * vdd:.6g}" for pin, level in sorted(target.static.items())),
             f"x0 {ports} {target.name}", f"cload {target.output.lower()} 0 {LOAD:.6g}"]
 
 

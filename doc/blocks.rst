@@ -65,15 +65,15 @@ a missing one stops the flow before its first step.
    * - Step
      - Work
    * - place and route
-     - ``flow/block.tcl`` in OpenROAD: floorplan on hb_core rows, hb_tap at both row ends and
-       every 24 um at the same x in all rows, rails and straps, global and detailed
-       placement, fill with hb_fill1, hb_fill2 and hb_fill4, global routing and 10
-       iterations of detailed routing on Metal2 to Metal4. Any detailed-route violation left
-       fails the step.
+     - ``flow/block.tcl`` in OpenROAD: floorplan on hb_core rows, self-tapped cells (Taps
+       below), hb_tap at both row ends and every 24 um at the same x in all rows, rails and
+       straps, global and detailed placement, fill with hb_fill1, hb_fill2 and hb_fill4,
+       global routing and 10 iterations of detailed routing on Metal2 to Metal4. Any
+       detailed-route violation left fails the step.
    * - taps
      - ``flow/taps.py`` reads the DEF and checks the taps at both row ends, every gap between
        taps against the 23.04 um room, the same tap x in every row and every cell's width
-       against the room
+       against the room, with the tap columns of a self-tapped cell counted as taps
    * - gds
      - ``flow/merge_gds.py`` writes the block GDS from the DEF and the cells' GDS
    * - schematic
@@ -86,7 +86,9 @@ a missing one stops the flow before its first step.
 
 Rows, utilisation and placement density are set by the environment variables ``ROWS``,
 ``UTILISATION`` and ``PLACE_DENSITY`` of ``flow/block.tcl``. All three blocks use the defaults
-of 3 rows and a utilisation of 0.50.
+of 3 rows and a utilisation of 0.50. ``LEFS`` names LEF files of cells outside ``lef/``, and
+``REPORTS`` the folders of the cells' placement reports, ``build/gds`` by default. The taps
+step reads the same two settings.
 
 The taps are placed before global placement, so the placer measures the utilisation on the
 core less the taps, which lies a few hundredths above ``UTILISATION``. The flow prints that
@@ -100,6 +102,42 @@ Before placement the flow counts the cells wider than half the room and matches 
 the widest gaps, and it fails with the count of gaps that would be needed when they are too
 few. hb_sr8_dice at the defaults has 5 gaps in each of its 3 rows for its 8 DICE flops. At a
 utilisation of 0.90 it would have 6 gaps wide enough, and the flow stops there.
+
+Taps
+----
+
+The flow places hb_tap at both ends of every row and every 24 um from the core's left edge,
+at the same x in all rows. A VDD and a VSS strap on Metal4 stand over each of these tap
+positions, on the left and right half of the tap, because the tap holds no Metal2 for their
+via stacks to meet.
+
+A cell wider than the 23.04 um between two taps carries tap columns of its own (Row
+template, section Tap policy), and its placement report lists their x in a line
+``tap_columns_um``. The flow treats such a cell as self-tapped and places it before hb_tap,
+fixed, with its left edge on a tap position and in its row's orientation, never mirrored in
+x. The self-tapped cells are taken widest first and then by name. Each goes to the leftmost
+tap position, in the lowest row, where it ends inside the core, clears the other
+self-tapped cells and has one of its columns at every tap position that it covers. hb_tap is
+placed only at the tap positions left free. The straps stay at every tap position, so each
+strap over a self-tapped cell lands on one of its columns, which hold no Metal2. The flow
+stops with the cell's name when no position holds it or when its listed columns would miss
+a strap. A self-tapped cell is left out of the check that the widest row cell fits a gap and
+out of the gap matching of wide cells, and it counts with the taps as fixed area in the
+placement density. A wide cell whose report lists no columns fails the fit check.
+
+``flow/taps.py`` reads the same reports and counts each column of a self-tapped cell as a
+tap in the gap check. It fails a cell whose listed columns are not at its left edge, every
+24 um from it and at its right edge less the tap width, whose report gives another width
+than its LEF, or which stands off the tap pitch, mirrored in x or under an hb_tap. A missing
+report or one without the line fails as a wide cell with no columns of its own, and a report
+that cannot be read stops the check.
+
+The test block hb_wide_chain in ``tests/cases/flow`` holds the 28.32 um test cell of
+``tests/cases/wide_chain_long``, with columns at 0, 24 and 27.36 um, between two
+hb_dff_c2mos_x1. In ``tests/test_flow_wide.py`` the flow places the cell at the core's left
+edge in the lowest row, over the tap positions at 0 and 24 um, and routes the block with no
+violation. The rings bench then finds no violation on the merged GDS and an enclosed channel
+for each of its 120 transistors.
 
 Place and route
 ---------------

@@ -195,8 +195,9 @@ stands in ``signoff/pending``.
        cells with one central tap column each break HR.3. Rule: wide cells carry tap
        columns at both edges and at most HR.3's bound apart inside; they are placed first,
        and hb_tap is inserted in the remaining row spans.
-     - Rule written into the design; no wide cell and no such placement is built yet;
-       stands in ``signoff/pending`` as ``review2:wide_cell_taps``.
+     - Built. A cell wider than the room between two taps carries tap columns at its edges
+       and every tap pitch from its left edge, and the block flow places it first with its
+       left edge on a tap position (findings 24 and 25 of the trim flop review).
      - Row template, section Tap policy, with ``tap.widest_untapped_cell`` in
        ``tech/template.toml``.
 
@@ -254,8 +255,10 @@ routing step of the Row template document, section In-cell routing, and covered 
        gave it tap columns.
      - medium
      - A widening past ``tap.widest_untapped_cell`` stops the build and names the cell.
-     - ``test_widening_past_the_widest_untapped_cell_stops_with_the_cell_named``. Cells with
-       tap columns of their own are not built yet (second review, case 3).
+     - ``test_widening_past_the_widest_untapped_cell_stops_with_the_cell_named``, and
+       ``test_cell_past_the_width_without_tap_columns_stops_with_its_name`` in
+       ``tests/test_wide_cells.py``. A cell whose description allows tap columns is given them
+       instead (second review, case 3).
 
 Review of the rewritten router
 ------------------------------
@@ -320,8 +323,8 @@ to break it on copies of the project. Its faults, each shown with a case it ran,
      - hb_dff_dice_x1 spends six sites of space and stands at 22.56 um, so one widening would
        take it past 23 um and stop its build.
      - medium
-     - Not fixed. The flop routes by negotiation alone in every build, and a cell past 23 um
-       needs tap columns of its own, which are not built yet.
+     - Not fixed. The flop routes by negotiation alone in every build. Its description
+       allows no tap columns, so a widening past 23 um still stops it.
      - The routing report of hb_dff_dice_x1; ``review2:wide_cell_taps`` in
        ``signoff/pending``.
    * - R7
@@ -358,11 +361,12 @@ Row template document, sections Pin access and Blocks, and are covered as follow
    * - 20
      - A self-tapped cell over 23 um has no legal place between the taps.
      - high
-     - A row cell wider than the gap fails the flow and the tap check with the cell named.
-       Cells with tap columns of their own, placed in place of the taps they cover, are not
-       built yet.
-     - ``test_taps_fail`` with the case ``wide_cell`` and ``test_flow_refuses_wide_cell``;
-       ``review2:wide_cell_taps`` in ``signoff/pending``.
+     - A row cell wider than the gap fails the flow and the tap check with the cell named,
+       unless its placement report lists tap columns of its own. Such a cell is placed
+       first with its left edge on a tap position, in place of the taps it covers.
+     - ``test_taps_fail`` with the case ``wide_cell`` and ``test_flow_refuses_wide_cell`` in
+       ``tests/test_flow.py``, ``test_wide_cell_stands_on_a_tap_position`` and
+       ``test_flow_refuses_a_self_tapped_cell_with_no_room`` in ``tests/test_flow_wide.py``.
    * - 21
      - A Via2 pad on a 0.20 um landing came within M2.b of other Metal2.
      - medium
@@ -481,6 +485,71 @@ The reviewer also noted two effects that are not faults. The clock input of the 
 3.2 fF to 4.4 fF at the typical corner, against 3.3 fF for sg13g2_dfrbp_1, so a clock net
 of eight flops sees a slower edge. The leakage grew by about 40 % and stays below the kit
 flop's.
+
+Review of the trim flop change
+------------------------------
+
+The shared design review of the trim flop change found five faults, after a schematic probe
+in which auxiliary drivers beside the write inverters slowed the DICE flop in both trim
+states. Findings 24 and 25 are built with the cells that carry tap columns of their own.
+Findings 23, 26 and 27 belong to the trim flop's rate bench and its planted fault, which
+come with the flop's characterisation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 28 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 23
+     - A fault build that only generates the trim flop again leaves the merged GDS of
+       hb_sr8_trim with the flop untouched, so rate_trim would measure the clean gain and
+       trim_cb_tied_high could never be caught.
+     - high
+     - The fault's build merges the block's GDS again after the flop, and its cost counts in
+       the faults budget.
+     - Not built. ``release2:fault:trim_cb_tied_high`` and ``release2:hb_sr8_trim`` in
+       ``signoff/pending``.
+   * - 24
+     - A trim flop of 28 to 31 um with tap columns only at its two ends holds rings of about
+       28 um, past HR.3.
+     - high
+     - Tap columns at the left edge, every tap pitch from it and at the right edge, drawn by
+       the generator. A stack that cannot stand between two columns stops the build with
+       the cell named.
+     - ``test_cell_just_past_the_widest_untapped_width_gets_columns_at_its_edges_and_every_pitch``,
+       ``test_no_two_columns_stand_further_apart_than_the_gap_between_taps``,
+       ``test_stack_too_wide_for_the_pitch_stops_with_the_cell_named`` and
+       ``test_rings_deck_passes_the_wide_cell_and_fails_it_without_its_middle_column`` in
+       ``tests/test_wide_cells.py``.
+   * - 25
+     - A Metal4 strap at a tap position lands its via stack on the Metal2 of a wide cell that
+       covers it, and the flow's fit check refuses every block that holds a wide cell.
+     - high
+     - The columns hold no Metal2, the wide cell is placed with its left edge on a tap
+       position, and cells with tap columns are left out of the fit check.
+     - ``test_wide_cell_keeps_its_metal2_clear_of_every_column_site`` in
+       ``tests/test_wide_cells.py``. ``test_wide_cell_stands_on_a_tap_position``,
+       ``test_every_strap_over_the_wide_cell_lands_on_a_column``,
+       ``test_taps_pass_on_the_wide_block``, ``test_taps_fail_with_the_wide_cell_one_site_off_the_pitch``
+       and ``test_taps_fail_when_the_wide_cell_lacks_a_column`` in ``tests/test_flow_wide.py``.
+   * - 26
+     - Five rate searches at slow_1p08V_m40C, the fault copy's included, come to about 64
+       core-minutes against 45 for the whole sign-off run.
+     - high
+     - Transients budgeted for each bench and corner, the trim-on search started from the
+       trim-off result, and the fault copy running rate_trim alone.
+     - Not built. The rate_trim rows of ``signoff/pending``.
+   * - 27
+     - A search bracket of 0.5 to 2 times the Liberty estimate narrowed to 1/64 leaves steps
+       of about 2.3%, so a true gain of 1.15 can read 1.098 and fail.
+     - medium
+     - The trim-on search runs from the highest passing trim-off clock to 1.5 times it.
+     - The trim study searches trim on this way (Device study, section Trim study). The
+       bench is not built, ``review2:trim_gain_rounding`` in ``signoff/pending``.
 
 Review of the placer change
 ---------------------------

@@ -97,9 +97,11 @@ nodes shrinks, HR.1 included. A sweep that ends with a clash and no window prove
 places the stacks again with the room lowered by one at the columns under the last window,
 and every site between two stacks so far, widenings included, stays as a least number of
 sites between them while they are neighbours. Widenings and placements are bounded by
-``routing.widenings`` and ``routing.replacements``. A widening that would take the cell past
-``tap.widest_untapped_cell`` stops the build and names the cell, because no cell carries tap
-columns of its own yet.
+``routing.widenings`` and ``routing.replacements``. A placement or widening that takes the
+cell past ``tap.widest_untapped_cell`` gives it tap columns of its own (section Tap policy)
+where its description allows them, and stops the build with the cell named where it does
+not. Widenings and placements work on the row without the columns, and each attempt draws
+them again.
 
 After routing, the routes and their fills are drawn, and the drawn Metal1, Metal2 and Via1
 are held to the kit's spacing, notches included, and to the least area. A failure there
@@ -198,10 +200,21 @@ Tap policy
   allow it at most 6 um of Activ beyond that contact unless it belongs to a transistor's
   diffusion. A run of uncontacted fill cells between two taps broke them in the first routed
   block (``signoff run``, check ``routed``), and the columns keep every fill run within reach.
-- A cell wider than ``tap.widest_untapped_cell`` does not fit between two taps.
-  Such a cell carries tap columns of its own at both its edges, and inside it no two tap
-  columns are further apart than HR.3's bound. Wide cells are placed first, and hb_tap is
-  then inserted in the row spans that remain. No such cell is built yet.
+- A cell wider than ``tap.widest_untapped_cell`` does not fit between two taps, so it
+  carries tap columns of its own and its description sets ``tap_columns = true``. A column
+  stands at the cell's left edge, one every ``tap.pitch`` from it and one at its right edge.
+  Each takes ``tap.sites`` sites and holds hb_tap's two columns with only the contact next
+  to each rail, so that the Metal1 tracks cross it. The router keeps Metal2 out of its sites,
+  where the block's strap vias land. The nets that cross an inner column do so on Metal1,
+  and ``tap.column_clearance`` empty sites on each side of it leave them room to come down
+  from Metal2. A stack that would come closer than that starts past the column by whole
+  sites, and a diffusion shared there is split, so no distance between two nodes shrinks.
+  The right column starts on the next tap position wherever it would otherwise stand
+  across one. A stack too wide to stand between two columns stops the build with the cell
+  named. The placement report lists the columns under ``tap_columns_um``.
+- A cell with tap columns is placed in a block with its left edge on a tap position, so
+  every Metal4 strap over it lands on one of its columns, and hb_tap fills the tap
+  positions that it leaves free (Blocks, section Taps).
 
 Cells and placement
 -------------------

@@ -31,6 +31,28 @@ proc fail {message} {
   exit 1
 }
 
+proc tap_columns {folders master} {
+  foreach folder $folders {
+    set path [file join $folder $master.placement.txt]
+    if {![file isfile $path]} {
+      continue
+    }
+    set file [open $path]
+    set text [read $file]
+    close $file
+    if {![regexp -line {^tap_columns_um\s+(.*)$} $text -> listed]} {
+      return {}
+    }
+    foreach column $listed {
+      if {![string is double -strict $column]} {
+        fail "cannot read the tap columns '$listed' of $master in $path"
+      }
+    }
+    return $listed
+  }
+  return {}
+}
+
 set start [clock milliseconds]
 set lap $start
 set root [file normalize [file join [file dirname [info script]] ..]]
@@ -41,6 +63,7 @@ set utilisation [setting UTILISATION 0.50]
 set route_iterations [setting ROUTE_ITERATIONS 10]
 set netlist [setting NETLIST [file join $root blocks $block.v]]
 set extra_lefs [setting LEFS {}]
+set report_folders [setting REPORTS [file join $root build gds]]
 set template [template $root]
 set tap_cell [dict get $template tap.cell]
 set tap_pitch [dict get $template tap.pitch]
@@ -109,11 +132,108 @@ set tap_offsets {}
 foreach k $tap_sites_at {
   lappend tap_offsets [expr {$k * $site_width}]
 }
+
+# self-tapped cells
+# a cell wider than the room between taps counts as self-tapped only when its placement report lists its tap
+# columns; it is placed before hb_tap with its left edge on a tap position, so every strap over it lands on a column
+set self_tapped [dict create]
+foreach inst [$db_block getInsts] {
+  set master [$inst getMaster]
+  set master_name [$master getName]
+  set width [ord::dbu_to_microns [$master getWidth]]
+  if {$master_name eq $tap_cell || $width <= $tap_room + 1e-6} {
+    continue
+  }
+  set columns [tap_columns $report_folders $master_name]
+  if {$columns eq {}} {
+    continue
+  }
+  for {set strap 0.0} {$strap < $width - 1e-6} {set strap [expr {$strap + $tap_pitch}]} {
+    set landed 0
+    foreach column $columns {
+      if {abs($column - $strap) < 1e-3} {
+        set landed 1
+      }
+    }
+    if {!$landed} {
+      fail "$master_name is $width um wide with tap columns at {$columns} um, so the strap at [format %.2f $strap] um from its left edge would miss them"
+    }
+  }
+  dict set self_tapped [$inst getName] [list $inst $width $columns]
+}
+
+set rows_list [$db_block getRows]
+set covered [dict create]
+set occupied [dict create]
+for {set row 0} {$row < $rows} {incr row} {
+  dict set occupied $row {}
+}
+set placing [lsort -real -decreasing -index 1 [lmap name [lsort [dict keys $self_tapped]] {
+  list $name [lindex [dict get $self_tapped $name] 1]
+}]]
+foreach entry $placing {
+  lassign [dict get $self_tapped [lindex $entry 0]] inst width columns
+  set name [$inst getName]
+  set sites [expr {int(round($width / $site_width))}]
+  set column_sites {}
+  foreach column $columns {
+    lappend column_sites [expr {int(round($column / $site_width))}]
+  }
+  set placed 0
+  foreach k $tap_sites_at {
+    for {set row 0} {$row < $rows && !$placed} {incr row} {
+      if {$k + $sites > $row_sites} {
+        continue
+      }
+      set clear 1
+      foreach span [dict get $occupied $row] {
+        if {$k < [lindex $span 1] && [lindex $span 0] < $k + $sites} {
+          set clear 0
+        }
+      }
+      set under {}
+      foreach position $tap_sites_at {
+        if {$position >= $k && $position < $k + $sites} {
+          if {[lsearch -exact -integer $column_sites [expr {$position - $k}]] < 0} {
+            set clear 0
+          }
+          lappend under $position
+        }
+      }
+      if {!$clear} {
+        continue
+      }
+      set db_row [lindex $rows_list $row]
+      set origin [$db_row getOrigin]
+      $inst setOrient [$db_row getOrient]
+      $inst setLocation [expr {[lindex $origin 0] + $k * [$site getWidth]}] [lindex $origin 1]
+      $inst setPlacementStatus FIRM
+      dict lappend occupied $row [list $k [expr {$k + $sites}]]
+      foreach position $under {
+        dict set covered $row,$position 1
+      }
+      set placed 1
+      set under_um [lmap position $under {format %.2f [expr {$position * $site_width}]}]
+      puts "$name ([[$inst getMaster] getName]) in row $row at x = core origin + [format %.2f [expr {$k * $site_width}]] um, in place of the taps at {$under_um} um"
+    }
+    if {$placed} {
+      break
+    }
+  }
+  if {!$placed} {
+    fail "$name ([[$inst getMaster] getName], $width um wide) has no tap position clear of the other self-tapped cells and within the core rows of [format %.2f $core_width] um; add rows or lower the utilisation"
+  }
+}
+
+# hb_tap at the tap positions left free
 set row_index 0
-foreach row [$db_block getRows] {
+foreach row $rows_list {
   set origin [$row getOrigin]
   set orient [$row getOrient]
   foreach k $tap_sites_at {
+    if {[dict exists $covered $row_index,$k]} {
+      continue
+    }
     set tap [odb::dbInst_create $db_block $tap_master "tap_${row_index}_$k"]
     $tap setOrient $orient
     $tap setLocation [expr {[lindex $origin 0] + $k * [$site getWidth]}] [lindex $origin 1]
@@ -127,7 +247,7 @@ set widest 0.0
 set widest_cell ""
 foreach inst [$db_block getInsts] {
   set master [$inst getMaster]
-  if {[$master getName] eq $tap_cell} {
+  if {[$master getName] eq $tap_cell || [dict exists $self_tapped [$inst getName]]} {
     continue
   }
   set width [ord::dbu_to_microns [$master getWidth]]
@@ -155,17 +275,23 @@ if {$widest > $widest_gap + 1e-6} {
 # two cells wider than half the room never share a gap, so the widest such cells are matched
 # with the widest gaps before placement, because the detailed placer only reports that it failed
 set gaps {}
-set previous_end 0.0
-foreach offset $tap_offsets {
-  for {set row 0} {$row < $rows} {incr row} {
-    lappend gaps [expr {$offset - $previous_end}]
+for {set row 0} {$row < $rows} {incr row} {
+  set spans [dict get $occupied $row]
+  foreach k $tap_sites_at {
+    if {![dict exists $covered $row,$k]} {
+      lappend spans [list $k [expr {$k + $tap_sites}]]
+    }
   }
-  set previous_end [expr {$offset + $tap_width}]
+  set previous_end 0
+  foreach span [lsort -integer -index 0 $spans] {
+    lappend gaps [expr {([lindex $span 0] - $previous_end) * $site_width}]
+    set previous_end [lindex $span 1]
+  }
 }
 set wide {}
 foreach inst [$db_block getInsts] {
   set width [ord::dbu_to_microns [[$inst getMaster] getWidth]]
-  if {[[$inst getMaster] getName] ne $tap_cell && $width > $tap_room / 2} {
+  if {[[$inst getMaster] getName] ne $tap_cell && ![dict exists $self_tapped [$inst getName]] && $width > $tap_room / 2} {
     lappend wide $width
   }
 }
@@ -205,34 +331,35 @@ pdngen
 lap floorplan
 
 # placement density
-# the taps are fixed before placement, so the global placer measures the utilisation on the core
-# less the taps, which lies above UTILISATION; a density below that would be raised by the placer itself
-set tap_area 0.0
+# the taps and self-tapped cells are fixed before placement, so the global placer measures the utilisation on
+# the core less them, which lies above UTILISATION; a density below that would be raised by the placer itself
+set fixed_area 0.0
 set movable_area 0.0
 foreach inst [$db_block getInsts] {
   set master [$inst getMaster]
   set area [expr {[ord::dbu_to_microns [$master getWidth]] * [ord::dbu_to_microns [$master getHeight]]}]
-  if {[$master getName] eq $tap_cell} {
-    set tap_area [expr {$tap_area + $area}]
+  if {[$master getName] eq $tap_cell || [dict exists $self_tapped [$inst getName]]} {
+    set fixed_area [expr {$fixed_area + $area}]
   } else {
     set movable_area [expr {$movable_area + $area}]
   }
 }
-set placed_utilisation [expr {$movable_area / ($core_width * $core_height - $tap_area)}]
+set placed_utilisation [expr {$movable_area / ($core_width * $core_height - $fixed_area)}]
+set fixed_cells [expr {[dict size $self_tapped] ? "its taps and self-tapped cells" : "its taps"}]
 set least_density 0.70
 set density_margin 0.05
 if {[info exists ::env(PLACE_DENSITY)] && $::env(PLACE_DENSITY) ne ""} {
   set density $::env(PLACE_DENSITY)
   if {$density < $placed_utilisation} {
-    fail "PLACE_DENSITY $density is below the utilisation of [format %.3f $placed_utilisation] of the core less its taps; raise PLACE_DENSITY or lower UTILISATION"
+    fail "PLACE_DENSITY $density is below the utilisation of [format %.3f $placed_utilisation] of the core less $fixed_cells; raise PLACE_DENSITY or lower UTILISATION"
   }
 } else {
   set density [expr {max($least_density, ceil(($placed_utilisation + $density_margin) * 100) / 100.0)}]
 }
 if {$density > 1.0} {
-  fail "a utilisation of [format %.3f $placed_utilisation] of the core less its taps leaves no density margin; lower UTILISATION"
+  fail "a utilisation of [format %.3f $placed_utilisation] of the core less $fixed_cells leaves no density margin; lower UTILISATION"
 }
-puts "placement density [format %.2f $density] for a utilisation of [format %.3f $placed_utilisation] of the core less its taps"
+puts "placement density [format %.2f $density] for a utilisation of [format %.3f $placed_utilisation] of the core less $fixed_cells"
 
 # placement
 global_placement -density $density

@@ -40,7 +40,10 @@ def place_and_route(block, out, netlist=None, sdc=None):
 
 
 def check_taps(block, out, netlist=None, sdc=None):
-    report = taps.check(out / f"{block}.def")
+    # the same extra LEFs and placement reports as flow/block.tcl reads
+    lefs = sorted((ROOT / "lef").glob("*.lef")) + [Path(path) for path in os.environ.get("LEFS", "").split()]
+    reports = [Path(path) for path in os.environ.get("REPORTS", "").split()] or None
+    report = taps.check(out / f"{block}.def", lefs, reports=reports)
     (out / "taps.txt").write_text("\n".join(report.lines()) + "\n")
     if report.faults:
         raise FlowError("\n".join(report.faults))

@@ -8,6 +8,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 
 
+ORIENTS = ("N", "S", "E", "W", "FN", "FS", "FE", "FW")
+
+
 class TapError(Exception):
     pass
 
@@ -20,10 +23,22 @@ class Row:
     width: int
     taps: list = field(default_factory=list)
     cells: list = field(default_factory=list)
+    columns: list = field(default_factory=list)
+
+    def sides(self):
+        return sorted(self.taps + self.columns)
 
     def gaps(self, tap_width):
-        ends = [0] + [x + tap_width for x in self.taps]
-        return [(end, start) for end, start in zip(ends, self.taps + [self.width])]
+        sides = self.sides()
+        ends = [0] + [x + tap_width for x in sides]
+        return [(end, start) for end, start in zip(ends, sides + [self.width])]
+
+
+@dataclass
+class Columns:
+    path: Path
+    width: int
+    offsets: list
 
 
 @dataclass
@@ -40,8 +55,9 @@ class Report:
     def lines(self):
         for row in self.rows:
             taps = " ".join(self.um(row.x + x) for x in row.taps) or "none"
+            columns = f"; tap columns at x {' '.join(self.um(row.x + x) for x in row.columns)}" if row.columns else ""
             gaps = " ".join(self.um(start - end) for end, start in row.gaps(self.tap_width) if start > end) or "none"
-            yield f"{row.name} y {self.um(row.y)}: taps at x {taps}; gaps {gaps}"
+            yield f"{row.name} y {self.um(row.y)}: taps at x {taps}{columns}; gaps {gaps}"
         yield from self.faults
         count = len(self.faults)
         yield f"taps: FAIL, {count} fault{'s' if count > 1 else ''}" if count else "taps: PASS"
@@ -73,6 +89,34 @@ def read_sizes(paths):
                 raise TapError(f"{path}: MACRO {name} has no SIZE")
             sizes[name] = float(size[1])
     return sizes
+
+
+def read_columns(master, folders, units):
+    """The tap columns of a wide cell by its placement report, or None and the reason when no report lists them."""
+    path = next((Path(folder) / f"{master}.placement.txt" for folder in folders
+                 if (Path(folder) / f"{master}.placement.txt").is_file()), None)
+    if path is None:
+        return None, f"no {master}.placement.txt in {', '.join(str(folder) for folder in folders)}"
+    text = read_text(path)
+    listed = re.findall(r"^tap_columns_um\b(.*)$", text, re.M)
+    if not listed:
+        return None, f"its placement report {path} lists none"
+    width = re.findall(r"^width_um\b(.*)$", text, re.M)
+    if len(listed) > 1 or len(width) != 1:
+        raise TapError(f"{path}: expected one width_um line and one tap_columns_um line")
+    try:
+        offsets = [round(float(word) * units) for word in listed[0].split()]
+        width = round(float(width[0]) * units)
+    except ValueError:
+        raise TapError(f"{path}: cannot read '{listed[0].strip()}' as tap columns in um") from None
+    if not offsets:
+        raise TapError(f"{path}: tap_columns_um lists no column")
+    return Columns(path, width, offsets), None
+
+
+def ruled_columns(width, pitch, tap_width):
+    """Tap columns at the left edge, every tap pitch from it and at the right edge."""
+    return sorted({*range(0, width - tap_width, pitch), width - tap_width})
 
 
 def number(token, path, what):
@@ -134,25 +178,31 @@ def read_component(words, path):
     name, master = words[1], words[2]
     for at, word in enumerate(words):
         if word in ("PLACED", "FIXED", "COVER"):
-            if words[at + 1:at + 2] != ["("] or words[at + 4:at + 5] != [")"]:
+            if words[at + 1:at + 2] != ["("] or words[at + 4:at + 5] != [")"] or (words[at + 5:at + 6] or [""])[0] not in ORIENTS:
                 raise TapError(f"{path}: cannot read the place of {name}")
-            return name, master, number(words[at + 2], path, f"the x of {name}"), number(words[at + 3], path, f"the y of {name}")
-    return name, master, None, None
+            x, y = number(words[at + 2], path, f"the x of {name}"), number(words[at + 3], path, f"the y of {name}")
+            return name, master, x, y, words[at + 5]
+    return name, master, None, None, None
 
 
-def check(def_path, lef_paths=None, template=None):
+def check(def_path, lef_paths=None, template=None, reports=None):
     template = template or read_template()
     lef_paths = sorted((ROOT / "lef").glob("*.lef")) if lef_paths is None else lef_paths
+    reports = [ROOT / "build" / "gds"] if reports is None else reports
     sizes = read_sizes(lef_paths)
     units, rows, components = read_def(def_path)
     tap_cell = template["tap"]["cell"]
     if tap_cell not in sizes:
         raise TapError(f"no LEF gives the size of {tap_cell}")
     tap_width = round(sizes[tap_cell] * units)
-    room = round(template["tap"]["pitch"] * units) - tap_width
+    pitch = round(template["tap"]["pitch"] * units)
+    room = pitch - tap_width
     faults = []
+    report = Report(units, tap_width, room, rows, faults)
 
-    for name, master, x, y in components:
+    listed = {}
+    tapped = []
+    for name, master, x, y, orient in components:
         if master not in sizes:
             raise TapError(f"{def_path}: {name} is a {master}, which no LEF gives")
         if x is None:
@@ -161,19 +211,57 @@ def check(def_path, lef_paths=None, template=None):
         width = round(sizes[master] * units)
         row = next((row for row in rows if row.y == y and row.x <= x < row.x + row.width), None)
         if row is None:
+            faults.append(f"{name} ({master}) stands in no row, at x {x / units:.2f} y {y / units:.2f}")
             continue
         if master == tap_cell:
             row.taps.append(x - row.x)
-        else:
-            row.cells.append((name, master, width))
+            continue
+        if width > room:
+            if master not in listed:
+                listed[master] = read_columns(master, reports, units)
+            columns, _ = listed[master]
+            if columns:
+                tapped.append((row, name, master, x - row.x, width, orient, columns))
+                continue
+        row.cells.append((name, master, width))
+
+    # self-tapped cells
+    checked = set()
+    for row, name, master, x, width, orient, columns in tapped:
+        if master not in checked:
+            checked.add(master)
+            if columns.width != width:
+                faults.append(f"{columns.path} gives {master} a width of {report.um(columns.width)} um, "
+                              f"its LEF {report.um(width)} um")
+            ruled = ruled_columns(width, pitch, tap_width)
+            if sorted(columns.offsets) != ruled:
+                faults.append(f"{master} has tap columns at {' '.join(report.um(offset) for offset in columns.offsets)} um by "
+                              f"{columns.path}, where its width of {report.um(width)} um needs them at "
+                              f"{' '.join(report.um(offset) for offset in ruled)} um")
+        offsets = columns.offsets
+        if orient in ("FN", "S"):
+            faults.append(f"{name} ({master}) is placed {orient}, mirrored in x, which moves its tap columns off the tap pitch")
+            offsets = [width - tap_width - offset for offset in offsets]
+        elif orient not in ("N", "FS"):
+            faults.append(f"{name} ({master}) is placed {orient}, turned across its row")
+        if x % pitch:
+            faults.append(f"{name} ({master}) has its left edge at x {report.um(row.x + x)}, "
+                          f"off the {report.um(pitch)} um tap pitch from the row's left end at x {report.um(row.x)}")
+        if x + width > row.width:
+            faults.append(f"{name} ({master}) reaches past the right end of {row.name}")
+        for tap in row.taps:
+            if tap < x + width and x < tap + tap_width:
+                faults.append(f"{row.name} has an {tap_cell} at x {report.um(row.x + tap)} over {name} ({master})")
+        row.columns += [x + offset for offset in offsets]
+
+    # ring sides of each row
     for row in rows:
         row.taps.sort()
-
-    report = Report(units, tap_width, room, rows, faults)
-    for row in rows:
-        if not row.taps or row.taps[0] != 0:
+        row.columns.sort()
+        sides = row.sides()
+        if not sides or sides[0] != 0:
             faults.append(f"{row.name} has no {tap_cell} at its left end, x {report.um(row.x)}")
-        if not row.taps or row.taps[-1] + tap_width != row.width:
+        if not sides or sides[-1] + tap_width != row.width:
             faults.append(f"{row.name} has no {tap_cell} at its right end, x {report.um(row.x + row.width - tap_width)}")
         for end, start in row.gaps(tap_width):
             if start - end > room:
@@ -181,11 +269,17 @@ def check(def_path, lef_paths=None, template=None):
                               f"to {report.um(row.x + start)}, more than {report.um(room)} um")
         for name, master, width in row.cells:
             if width > room:
-                faults.append(f"{name} ({master}) is {report.um(width)} um wide, wider than the {report.um(room)} um between taps, "
-                              f"and carries no tap columns of its own")
+                faults.append(f"{name} ({master}) is {report.um(width)} um wide, wider than the {report.um(room)} um "
+                              f"between taps, and carries no tap columns of its own ({listed[master][1]})")
+
+    # the same tap positions in every row, held by hb_tap or by a self-tapped cell's column
+    def held(row):
+        on_pitch = [x for x in row.columns if x % pitch == 0 or x + tap_width == row.width]
+        return sorted(row.x + x for x in row.taps + on_pitch)
+
     first = rows[0]
     for row in rows[1:]:
-        if [row.x + x for x in row.taps] != [first.x + x for x in first.taps]:
+        if held(row) != held(first):
             faults.append(f"{row.name} has its taps at other x than {first.name}")
     return report
 
@@ -194,9 +288,11 @@ def main():
     parser = argparse.ArgumentParser(description="Report the hb_tap positions and gaps of each row of a placed DEF.")
     parser.add_argument("def_file", type=Path)
     parser.add_argument("--lef", type=Path, nargs="*", default=[], help="LEF files besides the project's lef/*.lef")
+    parser.add_argument("--reports", type=Path, nargs="*", default=[ROOT / "build" / "gds"],
+                        help="folders of the cells' placement reports, which list a wide cell's tap columns (default build/gds)")
     arguments = parser.parse_args()
     try:
-        report = check(arguments.def_file, sorted((ROOT / "lef").glob("*.lef")) + arguments.lef)
+        report = check(arguments.def_file, sorted((ROOT / "lef").glob("*.lef")) + arguments.lef, reports=arguments.reports)
     except TapError as error:
         print(f"taps: ERROR {error}")
         return 2

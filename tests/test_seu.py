@@ -9,6 +9,7 @@ from basalt.template import BasaltError
 from benches import cell_chain, shift_register
 
 BENCH = Path(__file__).resolve().parent.parent / "benches" / "seu.py"
+CASES = Path(__file__).resolve().parent / "cases"
 spec = importlib.util.spec_from_file_location("seu", BENCH)
 seu = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(seu)
@@ -129,6 +130,31 @@ def test_netlist_without_the_cell_fails(tmp_path):
     other.write_text(".subckt other A Y VDD VSS\n.ends\n")
     with pytest.raises(BasaltError, match="defines the .subckt hb_dff_dice_x1"):
         seu.flop("hb_dff_dice_x1", [other])
+
+
+# inputs held apart from clock and data
+
+def static_case(tmp_path, pin):
+    folder = tmp_path / "case"
+    folder.mkdir()
+    text = (CASES / "seu_trim_pin" / "hb_case.spice").read_text()
+    toml = (CASES / "seu_trim_pin" / "hb_case.toml").read_text()
+    (folder / "hb_case.spice").write_text(text.replace(" CB ", f" {pin} "))
+    (folder / "hb_case.toml").write_text(toml.replace("CB = ", f"{pin} = "))
+    return folder
+
+
+def test_trim_pin_is_held_off(tmp_path):
+    folder = static_case(tmp_path, "CB")
+    target = seu.flop("hb_case", [folder / "hb_case.spice"], folder)
+    assert target.static == {"CB": 1}
+    assert "vcb cb 0 1.2" in seu.source_lines(target, 1.2)
+
+
+def test_input_without_a_level_fails(tmp_path):
+    folder = static_case(tmp_path, "EN")
+    with pytest.raises(BasaltError, match="hb_case: the input EN has no level to hold while upsets are judged"):
+        seu.flop("hb_case", [folder / "hb_case.spice"], folder)
 
 
 def test_dice_flops_are_the_library_cells_with_sensitive_pairs():

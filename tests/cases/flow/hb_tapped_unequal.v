@@ -1,0 +1,9 @@
+module hb_tapped_unequal (D, CLK, Q);
+  input D;
+  input CLK;
+  output Q;
+
+  hb_dff_c2mos_x1 stage0 (.D(D), .CLK(CLK), .Q(Q));
+  hb_tapped_x1 tapped0 ();
+  hb_tapped_x2 tapped1 ();
+endmodule
