@@ -8,7 +8,7 @@ CELLS := hb_inv_x2 hb_dff_c2mos_x1 hb_dff_dice_x1 hb_tap hb_fill1 hb_fill2 hb_fi
 SOURCES := $(wildcard basalt/*.py) tech/template.toml
 GDS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all cells tables study study-plot chain cell-chain extract characterise verilog datasheets block views docs test pytest signoff clean
+.PHONY: all cells tables study study-plot chain trim-study cell-chain extract characterise verilog datasheets block views docs test pytest signoff clean
 
 DATASHEETS := hb_inv_x2 hb_dff_c2mos_x1 hb_dff_dice_x1
 
@@ -32,6 +32,9 @@ study-plot: study
 # the rate searches of the chains take minutes, so their reports are committed and not rebuilt in CI
 chain:
 	$(PYTHON) benches/c2mos_chain.py --out build/c2mos_chain --table doc/runs/c2mos_chain.rst
+
+trim-study:
+	$(PYTHON) benches/trim_study.py --out build/trim_study --table doc/runs/trim_study.rst
 
 cell-chain: extract
 	$(PYTHON) benches/cell_chain.py --folder build/cell_chain --table doc/runs/cell_chain.rst

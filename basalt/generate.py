@@ -42,11 +42,11 @@ def route_cell(cell, rules, placement, report):
             if widenings > settings.widenings:
                 raise BasaltError(f"{cell.name}: the window from {window.left / 1000:g} to {window.right / 1000:g} um (nets "
                                   f"{', '.join(window.nets)}) is proved full, and all {settings.widenings} widenings are spent")
-            widened = place.widen(placement, cell, rules, result.boundary)
+            widened = place.widen_drawn(placement, drawn, cell, rules, result.boundary)
             if widened.cell_width > widest and not taps_allowed:
                 raise BasaltError(f"{cell.name}: a widening at boundary {result.boundary} would make the cell "
                                   f"{widened.cell_width / 1000:g} um wide, past the widest untapped cell of {widest / 1000:g} um")
-            report.widen(result.boundary, widened)
+            report.widen(result.boundary, place.with_taps(widened, cell, rules))
             placement = widened
         else:
             replacements += 1
@@ -72,7 +72,7 @@ def route_cell(cell, rules, placement, report):
             if (again.order, again.flips, again.shared, again.sites) == (placement.order, placement.flips, placement.shared, placement.sites):
                 raise BasaltError(f"{cell.name}: nets still clash{where}, and the room lowered under that window gives the same placement")
             placement = again
-            report.replace(placement)
+            report.replace(place.with_taps(placement, cell, rules))
 
 
 def build(name, rules, folder=None, width_conflicts=None, room_conflicts=None):

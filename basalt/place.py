@@ -687,6 +687,15 @@ def widen(placement, cell, rules, boundary):
     return result
 
 
+def widen_drawn(placement, drawn, cell, rules, boundary):
+    """One widening of the placement without tap columns, as the drawing sees it. Where a column has already split
+    the boundary's shared diffusion, a split alone would leave the drawing as it was, so a site goes in as well."""
+    widened = widen(placement, cell, rules, boundary)
+    if placement.shared[boundary] and drawn.split[boundary] and not placement.split[boundary]:
+        widened = widen(widened, cell, rules, boundary)
+    return widened
+
+
 def with_taps(placement, cell, rules):
     """The placement as drawn: with tap columns where it is wider than the widest untapped cell, else as it is."""
     widest = nm(rules.tap.widest_untapped_cell)

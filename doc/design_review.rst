@@ -691,3 +691,64 @@ their listed order while they do.
      - low
      - Not fixed. The rule is reported, not held, for a cell in its listed order.
      - ``review4:via_rule`` in ``signoff/pending``.
+
+Review of the tap columns
+-------------------------
+
+One fresh reviewer read the requirements and the change that gives wide cells tap columns
+of their own, ran the generator and the block flow on copies, and showed five faults, each
+with a script that it ran. W2 and W4 were found on an earlier state of the change and are
+fixed in the state that landed. The tests named below are in ``tests/test_wide_cells.py``
+unless another file is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 28 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - With no empty site beside the inner column, N29 of ``tests/cases/wide_chain_long``
+       could not leave its stack, because its only way past its neighbour's gate strap was a
+       Via1 on the last Metal2 column before the column, and that place was taken. The
+       router stopped with the net named, and no widening or placement ran.
+     - high
+     - ``tap.column_clearance`` empty sites on each side of an inner column. Not fixed is
+       the rest. The placer's model does not see the columns, and a net that cannot reach
+       its terminals stops the build where a widening might help. The DICE flop with a
+       column every 12 um did not route in 600 s.
+     - ``test_inner_column_keeps_its_clearance_from_every_stack`` and the drawn wide cells
+       of ``tests/test_wide_cells.py`` and ``tests/test_flow_wide.py``. The DICE case is
+       ``miss:route:dice_inner_column`` in ``signoff/pending``.
+   * - W2
+     - The right column could stand across a tap position, so half of the strap pair there
+       missed the cell and the flow refused it.
+     - medium
+     - The right column starts on that tap position.
+     - ``test_no_two_columns_stand_further_apart_than_the_gap_between_taps`` checks every
+       tap position against every column at three pitches.
+   * - W3
+     - A widening at a boundary whose shared diffusion a column had split only split it
+       again in the placement without columns, so the drawn cell did not change and a
+       widening was spent.
+     - medium
+     - A widening there inserts a site as well (``place.widen_drawn``).
+     - ``test_widening_at_a_boundary_that_a_column_split_adds_a_site_there`` and
+       ``test_widening_elsewhere_is_the_plain_one``.
+   * - W4
+     - A stack moved past a column by whole sites could reach the next column at a short
+       pitch.
+     - low
+     - A stack must fit between two columns and their clearance, or the build stops with
+       the cell named.
+     - ``test_stack_too_wide_for_the_pitch_stops_with_the_cell_named``.
+   * - W5
+     - The routing report gave the width without columns on its widening lines and the
+       drawn width on its attempts.
+     - low
+     - Widening and placement lines give the drawn width.
+     - ``test_widening_line_gives_the_drawn_width``, on the wide case drawn after one
+       widening at its split boundary.

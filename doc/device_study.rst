@@ -625,3 +625,183 @@ That gain was not worth the larger clock load, so hb_dff_dice_x1 keeps its sizes
 of the routing room has since turned the guard gate of the flop, with its listed order and
 sizes kept, and the table above gives it 1833 and 1158 MHz. The rest of
 the change waits for cells wider than 23 um, and ``signoff/pending`` names it.
+
+Trim study
+----------
+
+hb_dff_dice_trim_x1 is hb_dff_dice_x1 with auxiliary drivers that the trim pin CB switches on
+at slow_1p08V_m40C. This study decides where those drivers go. A driver raises the rate only
+where it shortens the loop that sets the rate with trim on, and every driver loads its input
+and output nets in both trim states. The study asks which places and widths give the most
+rate with trim on for the least loss with trim off.
+
+The targets, in their order, are these.
+
+#. The specification's floors: a trim gain of at least 1.10 at slow_1p08V_m40C, and at least
+   800 MHz with trim off at typ_1p20V_25C and slow_1p08V_125C and with trim on at
+   slow_1p08V_m40C.
+#. A rate with trim on at slow_1p08V_m40C above that of hb_dff_dice_x1 in the same run.
+#. A loss with trim off at typ_1p20V_25C of at most 5 % against hb_dff_dice_x1.
+
+The trim gain is the highest passing clock with trim on divided by the lowest failing clock
+with trim off, both at slow_1p08V_m40C, as the rate_trim bench gives it.
+
+Bench
+~~~~~
+
+``benches/trim_study.py`` writes the schematic of each variant from
+``cells/hb_dff_dice_x1.spice``. It keeps every device of that file, adds the port CB after
+CLK, and adds the auxiliary drivers and the CC inverter before ``.ends``. A missing or
+unreadable parent schematic, or one that lacks a device that a driver copies, stops the bench.
+Each auxiliary driver copies the series devices of the stage that it stands beside, with the
+same gates, and adds a trim device in each stack, a pMOS gated by CB and an nMOS gated by CC.
+It drives only while CB is low. CC comes from CB through an inverter of the size of the
+latch stage of A1, 0.30 um and 0.55 um. The widths of a driver are a multiple of those of its
+stage, 0.5 or 1.0, on the 5 nm grid and at most the template's widest finger.
+
+Eight flops of one variant stand in a chain with a ninth as the load of the last, as in the
+chain of extracted cells. The clock reaches all nine through two inverters of hb_inv_x2's
+schematic, as in the shift-register blocks, so a driver that loads CLK pays for it. Every
+flop starts storing 0, set by ``.ic`` on A0 to A3, B0 to B3 and the guard gate node G, and
+the criterion is that of the rate benches. D moves one slew, 20 ps, after each falling clock
+edge.
+
+Every search is a k-section of basalt's rate module with seven rounds of one trial, after both
+ends of the bracket are checked. With trim off the bracket runs from the specification's
+800 MHz to 3200 MHz at typ_1p20V_25C and to 2000 MHz at both slow corners, so a step is
+19 MHz and 9 MHz. With trim on the search runs from the highest passing clock with trim off
+to 1.5 times it, in steps of about 0.4 %, so that the step does not eat the gain. A variant
+whose slow end fails keeps its row with its rate given as below that end. Each search takes
+nine transients, one run folder and one ngspice thread each.
+
+The places are these. The drivers stand beside all four write inverters, both clock phase
+inverters, the guard gate or the output inverter.
+
+.. list-table:: Places of the auxiliary drivers, each stack from the driven net to the rail
+   :header-rows: 1
+
+   * - Place
+     - Driven nets
+     - nMOS stack
+     - pMOS stack
+   * - write inverters, trim device at the rail
+     - A0, A2, B0, B2
+     - clock, data, CC
+     - clock, data, CB
+   * - write inverters, trim device at the node
+     - A0, A2, B0, B2
+     - CC, clock, data
+     - CB, clock, data
+   * - write inverters, parallel data device behind the clock device
+     - the nets between the clock and data devices of each write inverter
+     - CC, data
+     - CB, data
+   * - clock phase inverters
+     - CLKB, CLKI
+     - CC, CLK or CLKB
+     - CB, CLK or CLKB
+   * - guard gate
+     - G
+     - CC, B0, B2
+     - CB, B0, B2
+   * - output inverter
+     - Q
+     - CC, G
+     - CB, G
+
+Results
+~~~~~~~
+
+Each place ran alone at 0.5 and 1.0, and then three combinations of the places that lost
+least with trim off. ``python3 benches/trim_study.py --jobs 3 --reuse --out build/trim_study
+--table doc/runs/trim_study.rst`` made the table on three cores beside a CI run. With
+``--reuse`` the bench reads a transient from its run folder when the deck, the corner lines
+and the netlist are unchanged, so the study was run in parts. The first run simulated the
+single places, 336 transients in 41 minutes, and was stopped to add the combinations. The
+next was stopped after 20 seconds, with no transient finished, to change the rule that picks
+the variant. The third simulated 234 transients in 37 minutes, the fourth the two loop
+transients of the variant that the changed rule picked, and the last, with the present row
+titles, read all 570 in 2 seconds. A run from an empty folder needs about 3.7 core-hours.
+
+.. include:: runs/trim_study.rst
+
+These are schematic figures. Schematic chains run about 1.75 times faster than chains of
+drawn DICE cells, so the rates here are ratios to work from, and rate_trim on the routed
+hb_sr8_trim gives the figures that the specification holds. In this bench, whose clock passes
+through two hb_inv_x2, hb_dff_dice_x1 runs 1.35 times faster than in the chain of extracted
+cells at typ_1p20V_25C and 1.37 times at both slow corners.
+
+No variant meets the first target. Every variant keeps 800 MHz at every corner, but the
+highest trim gain is 1.086, with the drivers beside the write inverters at the rail at 1.0.
+No variant meets the second target either. With trim on, every variant is slower than
+hb_dff_dice_x1, at 0.87 to 0.98 of its rate. Two variants meet the third target, the guard
+gate at 0.5 with a loss of 3.8 % and the parallel data devices at 0.5 with 3.0 %, and their
+gains are 1.013 and 0.994.
+
+The drivers of the output inverter and the parallel data devices gave no gain at all. With
+trim on their searches passed at the slow end, the trim-off rate, and failed one step above
+it, so trim on raised their rate by less than 0.4 %.
+
+Chosen variant
+~~~~~~~~~~~~~~
+
+The study keeps the variants that meet each target in turn, and where none meets a target it
+takes the one nearest to it. No variant meets the gain, so the nearest gain chose the drivers
+beside the write inverters with the trim device at the rail at 1.0, the paper's place. Each
+is a stack of three devices of 0.64 um nMOS and 1.15 um pMOS. Its figures at
+slow_1p08V_m40C are 1388 MHz with trim on against 1578 MHz for hb_dff_dice_x1, a ratio of
+0.879, and a trim gain of 1.086. With trim off it loses 19.7 % at typ_1p20V_25C, with
+1981 MHz against 2469 MHz.
+
+.. list-table:: Targets and the chosen variant
+   :header-rows: 1
+
+   * - Target
+     - Met by any variant
+     - Met by the chosen variant
+   * - floors of 800 MHz
+     - yes, by all
+     - yes
+   * - trim gain of at least 1.10
+     - no, 1.086 at most
+     - no, 1.086
+   * - trim on faster than hb_dff_dice_x1
+     - no, 0.983 of its rate at most
+     - no, 0.879
+   * - loss at typ_1p20V_25C of at most 5 %
+     - guard gate at 0.5 and parallel data devices at 0.5
+     - no, 19.7 %
+
+The stage table shows why. Trim on gives the writes back their speed and no more. The slave
+write takes 88 ps against 85 ps in hb_dff_dice_x1, and the guard gate 112 ps against 116 ps.
+The four drivers' clock devices load CLKB and CLKI in either trim state, and the two clock
+inverters take 275 ps against 212 ps. Q drives the data gates of four more drivers in the
+next flop, and the output inverter takes 103 ps against 82 ps. The next master's write takes
+158 ps against 128 ps. The loop of the falling Q, from the clock at the flop to both written
+nodes of the next master, sums to 734 ps against 624 ps, and it lies within 5 % of the period
+at each chain's rate. With trim off the same loop takes 827 ps, so the gain comes from the
+loss with trim off, as in the schematic probe that led to this study. That probe gave this
+place a gain of 1.15 at 0.5, where this bench gives 1.048, and it gave hb_dff_dice_x1
+1956 MHz at slow_1p08V_m40C, where this bench gives 1578 MHz with its clock through
+hb_inv_x2. The cause of the difference was not traced.
+
+``cells/hb_dff_dice_trim_x1.spice`` holds the chosen variant, device for device, with pins D,
+CLK, CB and Q. Its description lists the auxiliary stacks beside the write stacks of their
+nodes and the CC inverter after the clock inverters. The clock device of each auxiliary driver
+stands next to its node and is off while the latch holds, in either trim state, so no diffusion
+behind it joins the node, and the hold devices are those of hb_dff_dice_x1. The drains of the
+drivers on A0, A2, B0 and B2 are part of those nodes for HR.1.
+
+Not run
+~~~~~~~
+
+A third width, the trim device at the rail for the clock phase inverters, the guard gate and
+the output inverter, drivers beside the master or the slave write inverters alone, and
+combinations with the drivers beside the write inverters at the rail were not run. An ideal
+clock source was not run in this bench.
+
+``tests/test_trim_study.py`` checks the netlists that the bench writes, its errors, the gain
+and the bracket, and that the cell holds the chosen variant. It also runs one transient of
+hb_dff_dice_x1 at slow_1p08V_m40C at the rate of the table and requires the loop of the
+falling Q to lie within 10 % of the period and the loop of the rising Q to be more than 8 %
+shorter. A loop measured on the wrong edge or a rate off by a factor of 2 fails it.

@@ -1,4 +1,5 @@
 import importlib.util
+import re
 import shutil
 from pathlib import Path
 
@@ -6,7 +7,7 @@ import klayout.db as db
 import pytest
 
 from basalt import cell as cells
-from basalt import generate, place
+from basalt import generate, place, repair
 from basalt.layout import LAYERS
 from basalt.template import BasaltError, nm, template
 
@@ -92,6 +93,31 @@ def test_columns_only_move_stacks_apart():
     assert moved == sorted(moved)
 
 
+def test_widening_at_a_boundary_that_a_column_split_adds_a_site_there():
+    cell, placement = placed()
+    drawn = place.tapped(placement, cell, RULES)
+    split = [boundary for boundary, done in enumerate(drawn.split) if done and placement.shared[boundary]]
+    assert split
+    boundary = split[0]
+    left, right = placement.order[boundary], placement.order[boundary + 1]
+    geometry = place.Geometry(RULES)
+
+    def gap(one):
+        at = place.starts(one, cell, geometry)
+        return at[right] - at[left]
+
+    after = place.tapped(place.widen_drawn(placement, drawn, cell, RULES, boundary), cell, RULES)
+    assert gap(after) == gap(drawn) + nm(RULES.site.width)
+    assert after.cell_width == drawn.cell_width + nm(RULES.site.width)
+
+
+def test_widening_elsewhere_is_the_plain_one():
+    cell, placement = placed()
+    drawn = place.tapped(placement, cell, RULES)
+    boundary = next(b for b, shared in enumerate(placement.shared) if shared and not drawn.split[b])
+    assert place.widen_drawn(placement, drawn, cell, RULES, boundary) == place.widen(placement, cell, RULES, boundary)
+
+
 def test_stack_too_wide_for_the_pitch_stops_with_the_cell_named(tmp_path):
     # a tap pitch of 2.88 um leaves 0.96 um between two columns and their clearance, less than one inverter with its sides
     rules = rules_with_tap(tmp_path, pitch=2.88)
@@ -105,9 +131,36 @@ def test_stack_too_wide_for_the_pitch_stops_with_the_cell_named(tmp_path):
 
 @pytest.fixture(scope="module")
 def wide(tmp_path_factory):
+    """The case drawn after one widening, at the boundary that its inner column split, before it routes."""
     out = tmp_path_factory.mktemp("wide")
-    cell, drawing = generate.write("hb_case", out, RULES, CASES / "wide_chain_long")
+    cell, placement = placed()
+    drawn = place.tapped(placement, cell, RULES)
+    boundary = next(b for b, done in enumerate(drawn.split) if done and placement.shared[b])
+    real = repair.sweep
+    calls = []
+
+    def sweep(*arguments, **keywords):
+        calls.append(boundary)
+        if len(calls) == 1:
+            return repair.Sweep([repair.Window(PITCH - COLUMN, PITCH + 2 * COLUMN, ["N28"], "INFEASIBLE")], "full", boundary)
+        return real(*arguments, **keywords)
+
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setattr(repair, "sweep", sweep)
+        cell, drawing = generate.write("hb_case", out, RULES, CASES / "wide_chain")
     return cell, drawing, out
+
+
+def test_widening_line_gives_the_drawn_width(wide):
+    _, drawing, out = wide
+    report = (out / "gds" / "hb_case.routing.txt").read_text()
+    widths = re.findall(r"^(attempt |widening boundary \d+ |routed_)width_um ([\d.]+)", report, re.M)
+    kinds = [kind.strip(" _").split()[0] for kind, _ in widths]
+    assert kinds[:3] == ["attempt", "widening", "attempt"] and kinds[-1] == "routed"
+    for (kind, width), (_, following) in zip(widths, widths[1:]):
+        if kind.startswith("widening"):
+            assert width == following
+    assert nm(float(widths[-1][1])) == drawing.width
 
 
 def boxes(drawing, layer, net=None):
@@ -168,7 +221,7 @@ def without_middle_column(source, target):
 def test_rings_deck_passes_the_wide_cell_and_fails_it_without_its_middle_column(wide, tmp_path, capsys):
     _, _, out = wide
     gds = out / "gds" / "hb_case.gds"
-    netlist = CASES / "wide_chain_long" / "hb_case.spice"
+    netlist = CASES / "wide_chain" / "hb_case.spice"
     assert rings.main(["hb_case", "--gds", str(gds), "--netlist", str(netlist)]) == 0
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert int(figures["ring_violations"]) == 0

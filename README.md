@@ -31,6 +31,7 @@ Each block is a structural netlist in `blocks/`, placed and routed by OpenROAD t
 |---|---|---|
 | gate length against threshold, drive, leakage and capacitance of sg13_lv_nmos and sg13_lv_pmos at the four corners | `make study` (runs with every build), `make study-plot` | Device study |
 | eight hb_dff_c2mos_x1 in a chain, schematic, fastest clock at each corner | `make chain` | Device study, section Chain of eight |
+| places of the trim flop's auxiliary drivers, eight DICE flops in a chain, schematic, rates with trim off and on | `make trim-study` | Device study, section Trim study |
 
 ## Building and testing
 
