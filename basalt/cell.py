@@ -63,6 +63,11 @@ class Cell:
     description: dict
     drain_nets: dict = dataclasses.field(default_factory=dict)  # node: the nets of its drain diffusion (HR.1)
 
+    @property
+    def gate_supplies(self):
+        """Supplies that some gate takes, which the router joins to their rails like any other net."""
+        return sorted({device.gate for device in self.schematic.devices} & set(SUPPLIES))
+
 
 def library(path=ROOT / "signoff" / "hb.toml"):
     """The [library] cells of the sign-off configuration."""

@@ -9,13 +9,13 @@ import time
 from pathlib import Path
 
 from . import cell as cells
+from .cell import SUPPLIES
 from . import liberty_writer, ngspice, schematic, views
 from .template import ROOT, BasaltError, read_text
 
 COMMAND = "python -m basalt.characterise"
 CONFIG = ROOT / "signoff" / "hb.toml"
 LIBRARY = "hb_sg13g2"
-SUPPLIES = ("VDD", "VSS")
 
 
 @dataclasses.dataclass(frozen=True)

@@ -24,7 +24,7 @@ def route_cell(cell, rules, placement, report):
         layout.frame(drawing, rules)
         layout.devices(drawing, cell, drawn, rules)
         layout.own_taps(drawing, drawn, rules)
-        graph = route.Graph(drawing, rules, cell.pins)
+        graph = route.Graph(drawing, rules, cell.pins, cell.gate_supplies)
         negotiation = route.Negotiation(graph, cell, settings.rounds, patience=settings.patience)
         negotiation.run()
         report.attempt(drawn, negotiation)

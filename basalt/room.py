@@ -1,10 +1,10 @@
 import dataclasses
 
 from . import layout, route
+from .cell import SUPPLIES
 from .place import Geometry, Placement, contacted_nets, inner_width
 from .template import nm
 
-SUPPLIES = ("VDD", "VSS")
 LEFT, RIGHT = -1, 1
 
 

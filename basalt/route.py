@@ -5,10 +5,10 @@ import math
 
 import klayout.db as db
 
+from .cell import SUPPLIES
 from .layout import Box, Shape
 from .template import BasaltError, nm
 
-SUPPLIES = ("VDD", "VSS")
 ROUTED = ("Metal1", "Metal2", "Via1")
 LAYERS = ("Metal1", "Metal2", "Via1")
 
@@ -53,7 +53,7 @@ class Components:
 class Grid:
     """Track positions and the shapes that each routing resource draws."""
 
-    def __init__(self, drawing, rules):
+    def __init__(self, drawing, rules, routed=()):
         r = rules.rules
         self.width = drawing.width
         pitch1, pitch2 = nm(rules.metal1.pitch), nm(rules.metal2.pitch)
@@ -74,7 +74,7 @@ class Grid:
         self.landing_half = 5 * -(-self.area["Metal2"] // (2 * self.m2_half) // 10)
         self.landing_side = nm(rules.pins.landing_side_clearance) - self.spacing["Metal2"]
         terminals = {shape.box.left + self.m1_half for shape in drawing.on("Metal1")
-                     if shape.net not in SUPPLIES and shape.box.right - shape.box.left == 2 * self.m1_half}
+                     if (shape.net not in SUPPLIES or shape.net in routed) and shape.box.right - shape.box.left == 2 * self.m1_half}
 
         # in-cell Metal2 may also run over a terminal's own column, off the block's tracks
         self.columns = sorted(terminals | set(self.m2_columns))
@@ -186,8 +186,10 @@ class Graph:
     nothing that the two resources do not already keep away. Every other close pair is barred even for one net, and
     so are two vias closer than V1.b."""
 
-    def __init__(self, drawing, rules, pins):
-        self.grid = g = Grid(drawing, rules)
+    def __init__(self, drawing, rules, pins, routed=()):
+        # a supply in routed is a net like any other, because a gate takes it and must be joined to its rail
+        self.routed = set(routed)
+        self.grid = g = Grid(drawing, rules, self.routed)
         self.width = drawing.width
         self.drawn = [shape for shape in drawing.shapes if shape.layer in ROUTED]
         self.fixed = self.drawn + list(drawing.keepouts)
@@ -273,7 +275,7 @@ class Graph:
                     nets.add(BLOCKED)
                 for other, number in fixed[layer].near(box, g.spacing[layer]):
                     net = self.fixed[number].net
-                    nets.add(net if net and net not in SUPPLIES else BLOCKED)
+                    nets.add(net if net and (net not in SUPPLIES or net in self.routed) else BLOCKED)
                     if any(box_distance(box, other)):
                         facing[k].append((layer, box, other))
             if len(nets) > 1 or BLOCKED in nets:
@@ -386,7 +388,8 @@ class Graph:
         return found
 
     def nets(self, cell):
-        return sorted({shape.net for shape in self.fixed if shape.net and shape.net not in SUPPLIES} | set(cell.pins))
+        return sorted({shape.net for shape in self.fixed if shape.net and (shape.net not in SUPPLIES or shape.net in self.routed)}
+                      | set(cell.pins))
 
     def reach(self, start, edges):
         """The track nodes that the edges join to any of the start nodes."""

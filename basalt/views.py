@@ -5,9 +5,8 @@ import klayout.db as db
 
 from . import ngspice
 from .layout import LAYERS
+from .cell import SUPPLIES
 from .template import BasaltError
-
-SUPPLIES = ("VDD", "VSS")
 CLASSES = {"logic": "CORE", "tap": "CORE WELLTAP", "fill": "CORE SPACER"}
 LEF_HEAD = 'VERSION 5.8 ;\nBUSBITCHARS "[]" ;\nDIVIDERCHAR "/" ;\n'
 

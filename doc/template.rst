@@ -61,6 +61,10 @@ per attempt, and it holds three lists that the drawing obeys exactly.
   two vias closer than V1.b.
 - A resource near a drawn terminal belongs to that terminal's net, and a resource near two
   nets, a rail or the cell side belongs to none.
+- The router leaves VDD and VSS alone, since their diffusions reach the rails on their own
+  Metal1. A supply that a gate takes is routed like any other net instead, with every piece
+  of Metal1 joined to its rail as one terminal, so the gate is wired to a diffusion of that
+  supply. A gate on a rail is a valid netlist, as the kit's decap cells show.
 
 Routing runs in two passes.
 
