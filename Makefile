@@ -8,7 +8,7 @@ CELLS := hb_inv_x2 hb_dff_c2mos_x1 hb_dff_dice_x1 hb_tap hb_fill1 hb_fill2 hb_fi
 SOURCES := $(wildcard basalt/*.py) tech/template.toml
 GDS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all cells tables study study-plot chain trim-study cell-chain extract characterise verilog datasheets block views docs test pytest signoff clean
+.PHONY: all cells tables study study-plot chain trim-study cell-chain pair-strikes extract characterise verilog datasheets block views docs test pytest signoff clean
 
 DATASHEETS := hb_inv_x2 hb_dff_c2mos_x1 hb_dff_dice_x1
 
@@ -38,6 +38,10 @@ trim-study:
 
 cell-chain: extract
 	$(PYTHON) benches/cell_chain.py --folder build/cell_chain --table doc/runs/cell_chain.rst
+
+# every pair of each DICE latch struck at once, 8 core-minutes a flop for both corners, so its table is committed
+pair-strikes: extract
+	$(PYTHON) benches/seu.py --pairs --extracted build/extracted --corner typ_1p20V_25C slow_1p08V_125C --table doc/runs/pair_strikes.rst
 
 build/gds/%.gds: cells/%.spice cells/%.toml $(SOURCES)
 	$(PYTHON) -m basalt.generate $*

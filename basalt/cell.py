@@ -89,7 +89,8 @@ def load(name, folder=None, template=None):
     spice, toml = source_paths(name, folder)
     circuit = schematic.read(spice, name)
     description = load_toml(toml)
-    unknown = set(description) - {"kind", "sites", "pins", "stack", "storage", "sensitive_pairs", "hold_devices", "ff", "ordered", "tie_column", "tap_columns"}
+    unknown = set(description) - {"kind", "sites", "pins", "stack", "storage", "sensitive_pairs", "hold_devices", "ff", "ordered", "tie_column", "tap_columns",
+                                     "neighbour_pairs"}
     if unknown:
         raise BasaltError(f"{toml}: unknown keys {', '.join(sorted(unknown))}")
     kind = description.get("kind")
@@ -144,6 +145,11 @@ def load(name, folder=None, template=None):
             raise BasaltError(f"{toml}: a {kind} cell needs a whole number of sites")
         stacks = []
     pairs = sensitive_pairs(description.get("sensitive_pairs", []), circuit, stacks, toml)
+    neighbours = description.get("neighbour_pairs", [])
+    if not isinstance(neighbours, list) or any(not isinstance(pair, list) or len(pair) != 2 or pair[0] == pair[1]
+                                               or any(node not in storage for node in pair) for pair in neighbours):
+        raise BasaltError(f"{toml}: neighbour_pairs lists two storage nodes a pair, its node at 1 and its node at 0, "
+                          f"not {neighbours!r}")
     drains = drain_nets(pairs, description.get("hold_devices", []), circuit, toml)
     return Cell(name, kind, circuit, pins, stacks, sites, storage, pairs, description, drains)
 

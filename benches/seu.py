@@ -1,7 +1,9 @@
 import argparse
 import dataclasses
+import itertools
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -225,48 +227,102 @@ class Case:
     node: str
     value: int  # the value that the flop stores
 
+    @property
+    def nodes(self):
+        return (self.node,)
+
+
+@dataclasses.dataclass(frozen=True)
+class Pair:
+    first: str
+    second: str
+    value: int
+
+    @property
+    def nodes(self):
+        return (self.first, self.second)
+
+
+def latch_of(known, node):
+    return "master" if node in known.master else "slave"
+
+
+def struck(target, known, case):
+    """The nodes of a case, which must be storage nodes of one latch."""
+    unknown = [node for node in case.nodes if node not in target.storage]
+    if unknown:
+        raise BasaltError(f"{target.name}: {' '.join(unknown)} is no storage node ({' '.join(target.storage)})")
+    if len(set(case.nodes)) != len(case.nodes):
+        raise BasaltError(f"{target.name}: {' '.join(case.nodes)} names a node twice")
+    if len({latch_of(known, node) for node in case.nodes}) != 1:
+        raise BasaltError(f"{target.name}: {' and '.join(case.nodes)} are not in one latch, so no hold phase holds both")
+    return case.nodes
+
+
+def sense(node):
+    return f"sense_{node.lower()}"
+
 
 def trial_deck(target, vdd, known, case, charge):
-    """One injection of charge coulombs into the node of case, in its latch's hold phase."""
+    """One injection of charge coulombs into each node of case at once, in their latch's hold phase."""
+    nodes = struck(target, known, case)
     levels = known.levels[case.value]
-    held = vdd if case.node in known.master else 0
+    held = vdd if nodes[0] in known.master else 0
     settled = PULSE + SETTLED
     clocked = settled + GAP
     after_edge = clocked + AFTER_EDGE
     end = after_edge + GAP
 
     # the pulse draws charge from a node at 1 and brings charge to a node at 0
-    plus, minus = ("sense", "0") if levels[case.node] else ("0", "sense")
-    lines = [f"* {target.name}, {case.node} with {case.value} stored, {charge * 1e15:.6g} fC", ".include corner.inc",
+    pulses = []
+    for node in nodes:
+        plus, minus = (sense(node), "0") if levels[node] else ("0", sense(node))
+        pulses += [exp_source(f"iinject_{node.lower()}", plus, minus, charge, PULSE), f"vsense_{node.lower()} {sense(node)} {inner(node)} 0"]
+
+    lines = [f"* {target.name}, {' and '.join(nodes)} with {case.value} stored, {charge * 1e15:.6g} fC", ".include corner.inc",
              *source_lines(target, vdd),
              f"v{target.clock.lower()} {target.clock.lower()} 0 {pwl([(0, held), *edge(clocked, held, vdd - held)])}",
-             f"v{target.data.lower()} {target.data.lower()} 0 {case.value * vdd:.6g}",
-             exp_source("iinject", plus, minus, charge, PULSE), f"vsense sense {inner(case.node)} 0",
+             f"v{target.data.lower()} {target.data.lower()} 0 {case.value * vdd:.6g}", *pulses,
              ".ic " + " ".join(f"v({inner(node)})={levels[node] * vdd:.6g}" for node in target.storage)]
     measures, names = [], []
     for label, at in (("before", PULSE - 20e-12), ("settled", settled), ("clocked", after_edge)):
         for node in target.storage:
             sample(measures, names, f"{label}_{node.lower()}", f"v({inner(node)})", at)
     way = "min" if case.value else "max"
-    measures += [f"meas tran outputm {way} v({target.output.lower()}) from={seconds(PULSE)} to={seconds(end)}", "let output = outputm",
-                 f"meas tran injectedm integ i(vsense) from=0 to={seconds(end)}", "let injected = injectedm"]
-    names += ["output", "injected"]
+    measures += [f"meas tran outputm {way} v({target.output.lower()}) from={seconds(PULSE)} to={seconds(end)}", "let output = outputm"]
+    names.append("output")
+    for node in nodes:
+        measures += [f"meas tran injected_{node.lower()}m integ i(vsense_{node.lower()}) from=0 to={seconds(end)}",
+                     f"let injected_{node.lower()} = injected_{node.lower()}m"]
+        names.append(f"injected_{node.lower()}")
     return "\n".join(lines + control(measures, names, end)) + "\n", names
+
+
+def reading(found, name, where):
+    if name not in found:
+        raise BasaltError(f"{where}: the run gave no value for {name}")
+    return found[name]
 
 
 def upset(found, target, vdd, known, case, charge, where):
     """Whether a trial's figures show an upset. A node off its level before the pulse or a short pulse is a failed run."""
+    nodes = struck(target, known, case)
     levels = known.levels[case.value]
     for node in target.storage:
-        if level(found[f"before_{node.lower()}"], vdd, f"{where}: {node} before the pulse") != levels[node]:
+        if level(reading(found, f"before_{node.lower()}", where), vdd, f"{where}: {node} before the pulse") != levels[node]:
             raise BasaltError(f"{where}: {node} is not at the level that .ic set before the pulse")
-    # vsense carries the pulse into a node at 0 and out of a node at 1
-    injected = -found["injected"] if levels[case.node] else found["injected"]
-    if abs(injected - charge) > CHARGE_MATCH * charge:
-        raise BasaltError(f"{where}: the pulse delivered {injected * 1e15:.4g} fC, not {charge * 1e15:.4g} fC")
+
+    # each vsense carries its pulse into a node at 0 and out of a node at 1
+    for node in nodes:
+        measured = reading(found, f"injected_{node.lower()}", where)
+        injected = -measured if levels[node] else measured
+        if abs(injected - charge) > CHARGE_MATCH * charge:
+            raise BasaltError(f"{where}: the pulse into {node} delivered {injected * 1e15:.4g} fC, not {charge * 1e15:.4g} fC")
+
     wrong = [node for node in target.storage for label in ("settled", "clocked")
-             if (found[f"{label}_{node.lower()}"] > vdd / 2) != bool(levels[node])]
-    crossed = (found["output"] < vdd / 2) if case.value else (found["output"] > vdd / 2)
+             if (reading(found, f"{label}_{node.lower()}", where) > vdd / 2) != bool(levels[node])]
+    output = reading(found, "output", where)
+    crossed = (output < vdd / 2) if case.value else (output > vdd / 2)
     return bool(wrong) or crossed
 
 
@@ -306,7 +362,7 @@ def least(results):
 
 def figure_name(target, case, several):
     prefix = f"{target.name}_" if several else ""
-    return f"{prefix}qcrit_{case.node}_{case.value}_fc"
+    return f"{prefix}qcrit_{'_'.join(case.nodes)}_{case.value}_fc"
 
 
 def fc(value):
@@ -341,7 +397,7 @@ class Bench:
 
     def case(self, target, known, case):
         # each case is one worker's, and its trials run one after another in its folder
-        folder = self.folder / target.name / f"{case.node}_{case.value}"
+        folder = self.folder / target.name / f"{'_'.join(case.nodes)}_{case.value}"
 
         def upsets(charge_fc):
             text, names = trial_deck(target, self.vdd, known, case, charge_fc * 1e-15)
@@ -350,21 +406,203 @@ class Bench:
 
         return critical_charge(upsets)
 
-    def measure(self, targets):
-        several = len(targets) > 1
+    def measure(self, targets, strikes=None):
+        """The search of every case of strikes(target, known), by (cell, case), and the learned states by cell."""
+        strikes = strikes or cases
         pool = ngspice.pool(self.jobs)
         try:
-            learned = list(pool.map(self.learn, targets))
-            jobs = {figure_name(target, case, several): pool.submit(self.case, target, known, case)
-                    for target, known in zip(targets, learned) for case in cases(target)}
-            return {name: job.result() for name, job in jobs.items()}
+            learned = dict(zip((target.name for target in targets), pool.map(self.learn, targets)))
+            jobs = {(target.name, case): pool.submit(self.case, target, learned[target.name], case)
+                    for target in targets for case in strikes(target, learned[target.name])}
+            return {key: job.result() for key, job in jobs.items()}, learned
         finally:
             # a failed case leaves the cases not yet started unrun
             pool.shutdown(wait=True, cancel_futures=True)
 
 
-def cases(target):
+def cases(target, known=None):
     return [Case(node, value) for node in target.storage for value in (0, 1)]
+
+
+def pairs(target, known):
+    """Every pair of nodes of each latch, master first, with both stored values."""
+    found = []
+    for latch in ("master", "slave"):
+        nodes = [node for node in target.storage if latch_of(known, node) == latch]
+        found += [Pair(first, second, value) for first, second in itertools.combinations(nodes, 2) for value in (0, 1)]
+    if not found:
+        raise BasaltError(f"{target.name} has no latch with two storage nodes, so it has no pair to strike")
+    return found
+
+
+def named(targets, results):
+    """{figure name: Search} of {(cell, case): Search}."""
+    by_name = {target.name: target for target in targets}
+    several = len(targets) > 1
+    return {figure_name(by_name[cell], case, several): found for (cell, case), found in results.items()}
+
+
+# pair-strike study table
+
+@dataclasses.dataclass
+class Study:
+    corner: str
+    results: dict  # (cell, Pair): Search
+    learned: dict  # cell: States
+
+
+def one(charge_fc):
+    return f"{charge_fc:.1f}"
+
+
+def charge_shown(found):
+    return one(found.charge_fc) if found.upset_at_ceiling else "holds"
+
+
+def spread(searches):
+    if not searches:
+        return "none"
+    upsets = sorted(found.charge_fc for found in searches if found.upset_at_ceiling)
+    holding = len(searches) - len(upsets)
+    if not upsets:
+        return "holds"
+    shown = one(upsets[0]) if one(upsets[0]) == one(upsets[-1]) else f"{one(upsets[0])} to {one(upsets[-1])}"
+    return shown if not holding else f"{shown}, {holding} {'holds' if holding == 1 else 'hold'}"
+
+
+def rst_rows(rows):
+    lines = []
+    for row in rows:
+        lines += [f"   * - {row[0]}", *(f"     - {cell}" for cell in row[1:])]
+    return lines
+
+
+def study_neighbours(path, cell):
+    """The neighbour pairs of one cell in a committed study table, as {(node at 1, node at 0): {corner: fC or None}},
+    None where the pair holds at the ceiling."""
+    try:
+        text = read_text(path)
+    except OSError as error:
+        raise BasaltError(f"cannot read the pair-strike study: {error}") from None
+    title = f"Pair strikes on {cell}, critical charge of every pair and stored value (fC)"
+    if title not in text:
+        raise BasaltError(f"{ngspice.shown(Path(path))} has no table of every pair of {cell}")
+    table = text.split(title, 1)[1].split(".. list-table::", 1)[0]
+    rows = [[cell_text.strip() for cell_text in re.split(r"\n\s+- ", row)] for row in re.split(r"\n\s+\* - ", "\n" + table)[1:]]
+    header, body = rows[0], rows[1:]
+    if header[:5] != ["Pair", "Kind", "Stored", "At 1", "At 0"] or len(header) < 6:
+        raise BasaltError(f"{ngspice.shown(Path(path))}: the table of {cell} has the columns {header!r}")
+    corners = header[5:]
+    found = {}
+    for row in body:
+        if len(row) != len(header):
+            raise BasaltError(f"{ngspice.shown(Path(path))}: a row of {cell} has {len(row)} cells, not {len(header)}: {row!r}")
+        if row[1] != "neighbour":
+            continue
+        charges = {}
+        for corner, value in zip(corners, row[5:]):
+            if value == "holds":
+                charges[corner] = None
+                continue
+            try:
+                charges[corner] = float(value)
+            except ValueError:
+                raise BasaltError(f"{ngspice.shown(Path(path))}: cannot read {value!r} as a charge of {row[0]} at {corner}") from None
+        found[row[3], row[4]] = charges
+    if not found:
+        raise BasaltError(f"{ngspice.shown(Path(path))}: the table of {cell} lists no neighbour pair")
+    return found
+
+
+def neighbour_faults(listed, study):
+    """Values that upset at either corner and are not listed, and listed values that hold at both or are not in the study."""
+    listed = {tuple(pair) for pair in listed}
+    upsetting = {pair for pair, charges in study.items() if any(charge is not None for charge in charges.values())}
+    return sorted(upsetting - listed), sorted(listed - upsetting)
+
+
+def staleness_trials(study, listed, known, corner):
+    """The trials that find a stale study at one corner, as (Pair, fC, whether it must upset): a ceiling trial of every
+    neighbour value that held, and each latch's least listed pair at 0.95 and 1.05 times its study figure."""
+    def pair(at_one, at_zero):
+        values = [value for value in (0, 1) if known.levels[value][at_one] == 1 and known.levels[value][at_zero] == 0]
+        if len(values) != 1:
+            raise BasaltError(f"no stored value puts {at_one} at 1 and {at_zero} at 0")
+        return Pair(at_one, at_zero, values[0])
+
+    trials = [(pair(*nodes), CEILING, False) for nodes, charges in sorted(study.items()) if charges.get(corner, 0) is None]
+    least = {}
+    for nodes in map(tuple, listed):
+        charge = study.get(nodes, {}).get(corner)
+        if charge is None:
+            raise BasaltError(f"the listed pair {' '.join(nodes)} has no charge at {corner} in the study")
+        latch = latch_of(known, nodes[0])
+        if latch not in least or charge < least[latch][1]:
+            least[latch] = (nodes, charge)
+    for latch in sorted(least):
+        nodes, charge = least[latch]
+        trials += [(pair(*nodes), 0.95 * charge, False), (pair(*nodes), 1.05 * charge, True)]
+    return trials
+
+
+def stale(trials, outcomes):
+    """The trials whose outcome, whether it upset, differs from the study's, each as a line."""
+    if len(outcomes) != len(trials):
+        raise BasaltError(f"{len(outcomes)} outcomes for {len(trials)} trials")
+    return [f"{' '.join(case.nodes)} with {case.value} stored {'holds' if expected else 'upsets'} at {charge:.4g} fC"
+            for (case, charge, expected), found in zip(trials, outcomes) if found != expected]
+
+
+def pair_levels(studies, cell, case):
+    """The levels of the pair's nodes, which every corner's write sequence must agree on."""
+    found = {tuple(study.learned[cell].levels[case.value][node] for node in case.nodes) for study in studies}
+    if len(found) != 1:
+        raise BasaltError(f"{cell}: the write sequences of {', '.join(study.corner for study in studies)} leave "
+                          f"{' '.join(case.nodes)} at different levels with {case.value} stored")
+    return dict(zip(case.nodes, found.pop()))
+
+
+def pair_table(studies, command):
+    """The study's tables in reStructuredText, a summary by kind of pair and every case, for each cell."""
+    corners = [study.corner for study in studies]
+    cells_seen = list(dict.fromkeys(cell for study in studies for cell, _ in study.results))
+    lines = [f".. generated by {command}; do not edit"]
+    for cell in cells_seen:
+        keys = [key for key in studies[0].results if key[0] == cell]
+        missing = [study.corner for study in studies if [key for key in study.results if key[0] == cell] != keys]
+        if missing:
+            raise BasaltError(f"{cell}: the cases at {', '.join(missing)} differ from those at {corners[0]}")
+        levels = {case: pair_levels(studies, cell, case) for _, case in keys}
+        same = [key for key in keys if len(set(levels[key[1]].values())) == 1]
+        neighbours = [key for key in keys if key not in same]
+        upsetting = [key for key in neighbours if any(study.results[key].upset_at_ceiling for study in studies)]
+        holding = [key for key in neighbours if key not in upsetting]
+
+        # by kind
+        summary = [["Pairs", *corners]]
+        for label, group in (("same value, either stored value", same), ("neighbours, the stored value that upsets them", upsetting),
+                             ("neighbours, the other stored value", holding)):
+            summary.append([label, *(spread([study.results[key] for key in group]) for study in studies)])
+        least_row = ["least"]
+        for study in studies:
+            (_, case), charge = least({key: study.results[key] for key in keys})
+            least_row.append(f"{', '.join(case.nodes)} with {case.value} stored, {one(charge)}" if study.results[(cell, case)].upset_at_ceiling
+                             else "every pair holds")
+        summary.append(least_row)
+        summary.append(["transients", *(str(1 + sum(study.results[key].trials for key in keys)) for study in studies)])
+        lines += ["", f".. list-table:: Pair strikes on {cell}, critical charge by kind of pair (fC)", "   :header-rows: 1", "",
+                  *rst_rows(summary)]
+
+        # every case
+        table = [["Pair", "Kind", "Stored", "At 1", "At 0", *corners]]
+        for key in keys:
+            case = key[1]
+            at = {bit: ", ".join(node for node in case.nodes if levels[case][node] == bit) for bit in (1, 0)}
+            table.append([", ".join(case.nodes), "same value" if key in same else "neighbour", str(case.value), at[1] or "none",
+                          at[0] or "none", *(charge_shown(study.results[key]) for study in studies)])
+        lines += ["", f".. list-table:: Pair strikes on {cell}, critical charge of every pair and stored value (fC)", "   :header-rows: 1", "",
+                  *rst_rows(table)]
+    return "\n".join(lines) + "\n"
 
 
 def header_lines(header, corner):
@@ -386,30 +624,57 @@ def supply(corner):
     return ngspice.corner(corner).vdd
 
 
+def netlists(name, given, extracted):
+    if extracted:
+        return [Path(extracted) / f"{name}.spice"]
+    if not given:
+        raise BasaltError("no netlist: give --netlist or --extracted, or set SIGNOFF_NETLIST")
+    return given
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog=COMMAND, description="Critical charge of every storage node and stored value of flops, "
-                                     "by a double-exponential current pulse in the hold phase of the node's latch.")
+                                     "by a double-exponential current pulse in the hold phase of the node's latch, or of every "
+                                     "pair of nodes of each latch struck at once.")
     parser.add_argument("cells", nargs="*", help="flops to measure; the library's DICE flops if none")
     parser.add_argument("--netlist", nargs="+", default=[os.environ["SIGNOFF_NETLIST"]] if os.environ.get("SIGNOFF_NETLIST") else None,
                         help="extracted netlists, default $SIGNOFF_NETLIST")
-    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"), help="corner, default $SIGNOFF_CORNER")
+    parser.add_argument("--extracted", help="folder of extracted netlists, one CELL.spice a flop, in place of --netlist")
+    parser.add_argument("--corner", nargs="+", default=[os.environ["SIGNOFF_CORNER"]] if os.environ.get("SIGNOFF_CORNER") else None,
+                        help="corner, default $SIGNOFF_CORNER; the pair strikes take several")
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"),
                         help="models, temperature and options, default $SIGNOFF_HEADER, else the corner's models")
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", str(ROOT / "build")), help="run folders, default $SIGNOFF_DIR, else build")
     parser.add_argument("--jobs", type=int, default=JOBS, help=f"ngspice runs at a time, default {JOBS}")
+    parser.add_argument("--pairs", action="store_true", help="strike both nodes of every pair of each latch at once")
+    parser.add_argument("--table", help="with --pairs, write the study's tables in reStructuredText here")
     args = parser.parse_args(argv)
     try:
-        if not args.netlist:
-            raise BasaltError("no netlist: give --netlist or set SIGNOFF_NETLIST")
-        include = header_lines(args.header, args.corner)
-        vdd = supply(args.corner)
-        targets = [flop(name, args.netlist) for name in args.cells or dice_flops()]
-        folder = Path(args.folder) / "seu" / (args.corner or "")
-        results = Bench(include, vdd, folder, args.jobs).measure(targets)
+        corners = args.corner or [None]
+        if len(corners) > 1 and not args.pairs:
+            raise BasaltError("a single-node run takes one corner")
+        if len(corners) > 1 and (args.header or os.environ.get("SIGNOFF_VDD")):
+            raise BasaltError("a header or $SIGNOFF_VDD holds one corner, and several are given")
+        if args.table and not args.pairs:
+            raise BasaltError("--table writes the pair-strike study, so it needs --pairs")
+        if args.table and None in corners:
+            raise BasaltError("--table needs --corner, since its columns are named by corner")
+        runs = [(corner, header_lines(args.header, corner), supply(corner)) for corner in corners]
+        targets = [flop(name, netlists(name, args.netlist, args.extracted)) for name in args.cells or dice_flops()]
+        studies = []
+        for corner, include, vdd in runs:
+            folder = Path(args.folder) / ("seu_pairs" if args.pairs else "seu") / (corner or "")
+            results, learned = Bench(include, vdd, folder, args.jobs).measure(targets, pairs if args.pairs else cases)
+            studies.append(Study(corner, results, learned))
+        table = pair_table(studies, " ".join([COMMAND, *(argv if argv is not None else sys.argv[1:])])) if args.table else None
     except BasaltError as error:
         print(f"seu: {error}", file=sys.stderr)
         return 1
-    print("\n".join(figures(results)))
+    for study in studies:
+        prefix = f"{study.corner}_" if len(studies) > 1 else ""
+        print("\n".join(prefix + line for line in figures(named(targets, study.results))))
+    if table:
+        Path(args.table).write_text(table)
     return 0
 
 

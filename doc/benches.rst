@@ -108,6 +108,11 @@ when a storage node is off its level before the pulse, when the charge measured 
 sense source in series with the pulse differs from the asked charge by more than 1%, or
 when ngspice gives no value for a measurement.
 
+With ``--pairs`` the bench strikes both nodes of every pair of each latch at once, with the
+same search and the same guards on each of the two sources. It takes several corners and
+writes the study's tables with ``--table``. Hardening rules, section Pair strikes, describes
+the study and its results.
+
 Layout measurements
 -------------------
 

@@ -692,6 +692,75 @@ their listed order while they do.
      - Not fixed. The rule is reported, not held, for a cell in its listed order.
      - ``review4:via_rule`` in ``signoff/pending``.
 
+Review of the pair-strike change
+--------------------------------
+
+The shared design review of the pair-strike change found five faults, after a probe in which
+neighbouring nodes of a DICE latch, struck together at opposite levels, upset at about half
+the charge of the same-value pairs. The tests named below are in ``tests/test_seu.py``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 28 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 33
+     - HR.1 on a neighbour pair cannot bind at the landed widths, because the row template
+       keeps every nMOS and pMOS diffusion at least 2.63 um apart, and a swapped n and p
+       selection would pass unseen.
+     - medium
+     - The template's floor is stated, the halved charge is a known limit, and a measurement
+       case whose collecting diffusions are under 2.5 um while the swapped ones are over it
+       must fail.
+     - The known limit is in the Hardening rules, section Pair strikes. The measurement of
+       neighbour pairs is not built, ``pairs:collecting_diffusions`` in ``signoff/pending``.
+   * - 34
+     - The collecting diffusion was defined by net alone, which drops the piece behind each
+       hold device and would pass dice_pair_too_close.
+     - medium
+     - A node's diffusion is every piece joined to it in its row, at any depth, through
+       devices that conduct while its latch holds.
+     - Not built for neighbour pairs, ``pairs:collecting_diffusions``. The same-value pairs
+       keep today's measurement, and dice_pair_too_close is still caught in CI.
+   * - 35
+     - Taking sensitive pairs from the study would ease the same-value rule and break the
+       guard gate's and the reset's use of the term.
+     - medium
+     - The sensitive pairs stay the same-value pairs. The study's neighbour pairs go into
+       the description under their own name, node at 1 first, listed when they upset at
+       either corner.
+     - ``neighbour_pairs`` in the description of hb_dff_dice_x1,
+       ``test_description_lists_every_neighbour_value_that_upsets_and_no_other``,
+       ``test_unlisted_value_that_upsets_fails``,
+       ``test_listed_value_that_holds_at_both_corners_fails`` and
+       ``test_value_that_upsets_at_one_corner_only_is_listed``.
+   * - 36
+     - One rerun point cannot find a stale list, since a change confined to the master
+       leaves the least pair, in the slave, where it was.
+     - medium
+     - A ceiling trial of every value that held, and each latch's least listed pair at
+       0.95 and 1.05 times its figure, in pytest at typ_1p20V_25C.
+     - ``test_study_is_not_stale_on_the_build``, 13 transients on the build's extracted
+       netlist, with ``test_staleness_trials_are_the_holding_values_and_each_latchs_least_pair``,
+       ``test_least_listed_pair_in_either_order`` and
+       ``test_outcomes_other_than_the_studys_are_stale``.
+   * - 37
+     - The probe's deck dropped the bench's guards, so a doubled or reversed source would
+       repeat in a rerun and pass.
+     - medium
+     - Every pair trial keeps the guards on each source, and one pair-strike charge is
+       compared with a hand calculation or a simulation of another kind.
+     - ``test_delivered_charge_just_outside_the_match_on_either_source_fails``,
+       ``test_nodes_just_inside_their_levels_before_the_pulse_are_judged`` and
+       ``test_pair_strike_guards_on_the_extracted_dice_flop``, which reverses and doubles
+       one source. ``test_pair_critical_charge_against_a_hand_calculation`` compares the
+       least pair's charge with a two-node hand model (Hardening rules, section Pair
+       strikes).
+
 Review of the tap columns
 -------------------------
 

@@ -111,7 +111,8 @@ split stage whose pMOS and nMOS gates are its two neighbours, so a wrong level o
 turns on only one device in each neighbouring stage, and the neighbours stay at their levels
 while the hit node recovers. The slave's guard gate keeps Q unchanged meanwhile. A single
 strike that collects charge on both nodes of a sensitive pair can still upset the latch, and
-HR.1 keeps the two nodes of each pair apart against that.
+HR.1 keeps the two nodes of each pair apart against that. Pair strikes below gives the charge that a
+strike on two nodes of one latch needs.
 
 The ``seu_c2mos`` and ``seu_dice`` benches inject a current pulse into one storage node at a
 time and search its critical charge, as described in Benches, section Single-event upsets.
@@ -266,3 +267,115 @@ The bench reads 1.18 times the hand figure. The test
 ``tests/test_seu.py::test_critical_charge_against_a_hand_calculation`` made both figures on
 the extracted netlist of the build that this document describes, and fails outside a ratio of 1.5 either way, which catches a
 factor of 2, a pulse of the wrong sense or a node probed in the wrong phase.
+
+Pair strikes
+------------
+
+A particle track that crosses the collecting diffusions of two nodes of one latch can upset
+it where a hit on either node alone cannot. The pair-strike study strikes both nodes of
+every pair of each DICE latch at once. A latch has four nodes and so six pairs. Two are its
+sensitive pairs, whose nodes store the same value. The other four are its neighbour pairs,
+A0 and A1, A1 and A2, A2 and A3, and A3 and A0 in the master and the same in the slave, whose
+nodes hold opposite levels. A neighbour pair is written with its node at 1 first and its
+node at 0 second, so its order depends on the stored value.
+
+``benches/seu.py --pairs`` runs the study. It keeps the write sequence, pulse, hold phase,
+upset criteria and search of the single-node bench, described in Benches, section
+Single-event upsets, and injects the same pulse into both nodes of the pair at once, each
+through a current source and a sense source of its own. A node at 1 is pulled down, since a
+strike discharges it only through its nMOS drains, and a node at 0 is pushed up through its
+pMOS drains. The two nodes of a pair lie in one latch, which is struck in its own hold phase.
+The bench's guards apply to each source. Every storage node must be at its ``.ic`` level
+before the pulse, and the charge read from each sense source must equal the asked charge in
+size and sign. A trial that misses a guard fails the run, so a source of the wrong sense or
+of twice the charge cannot give a figure. The 6 pairs of each latch with both stored values
+make 24 searches a flop and corner.
+
+The make target ``pair-strikes`` runs the study on the netlists in ``build/extracted`` and
+writes the tables below. They were made by this command line, on the netlist of
+hb_dff_dice_x1 that ``signoff extract`` wrote. It took 2.5 minutes on four cores beside a CI
+run, 8 core-minutes for both corners.
+
+.. code-block:: sh
+
+   python3 benches/seu.py --pairs --extracted build/extracted --corner typ_1p20V_25C slow_1p08V_125C --table doc/runs/pair_strikes.rst
+
+A case marked holds did not upset at the 1000 fC ceiling. The first table gives the range of
+each kind of pair. The neighbour pairs are split into the stored value that upsets them at
+either corner and the other stored value.
+
+.. include:: runs/pair_strikes.rst
+
+Every sensitive pair upsets with either stored value. Each neighbour pair upsets with one
+stored value only and holds at the ceiling with the other. At both corners every upsetting
+neighbour pair needs less charge than any sensitive pair, and less than the least
+single-node critical charge of the unhardened hb_dff_c2mos_x1 in Results above. The least
+pair is B2 and B3 with 0 stored, B3 at 1 and B2 at 0, at both corners.
+
+The description of each DICE flop lists every neighbour pair that upset at either corner
+under ``neighbour_pairs``, its node at 1 first. A test holds that list to the committed
+study, so an upsetting value left out fails, and so does a listed value that held at both
+corners. The sensitive pairs stay the same-value pairs whatever the study finds.
+
+A pytest check, ``test_study_is_not_stale_on_the_build`` in ``tests/test_seu.py``, reruns
+part of the study on the extracted netlist of every build at typ_1p20V_25C. Every neighbour
+value that held must hold at the ceiling, and each latch's least listed pair must hold at
+0.95 and upset at 1.05 times its figure in the table. That is 13 transients, and the check
+prints its time in the CI log.
+
+Known limit of the neighbour pairs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The charge of the upsetting neighbour pairs is a known limit of the half-clocked DICE latch.
+It follows from the latch's connections in hold and not from its layout. Each node is
+restored by a stage whose nMOS is gated by one neighbour and whose pMOS by the other. A
+neighbour pair upsets when the nMOS that holds its node at 0 down is gated by its node at 1,
+and the pMOS that holds its node at 1 up is gated by its node at 0, as with A1 at 1 and A0
+at 0. The strike then turns off the restoring device of each struck node through the other
+struck node. Neither node is restored, and each turns on a device that drives one of the
+other two nodes to the wrong level. A sensitive pair keeps its restoring devices until the
+other two nodes flip, so it needs more charge. With the other stored value each struck node
+of a neighbour pair keeps its restoring device, and the latch recovers from the ceiling.
+
+The layout does not set this charge, and it already keeps every neighbour pair apart. A
+neighbour pair collects charge on the nMOS drain diffusion of its node at 1 and the pMOS
+drain diffusion of its node at 0. The generator draws nMOS Activ upward from y = 0.48 um and
+pMOS Activ downward from y = 4.56 um, so an nMOS and a pMOS diffusion are at least 4.08 um
+less the widths of their two devices apart, with the middle guard bars between them. In
+this flop the two widths add to at most 1.45 um (a 0.30 um latch-stage nMOS and a 1.15 um
+write-inverter pMOS), so every neighbour pair is at least 2.63 um apart on its collecting
+diffusions in any placement, more than HR.1 asks of a sensitive pair. A spacing rule of
+HR.1's value can bind on a neighbour pair only in a cell whose two widths add to more than
+1.58 um. The spacing of each neighbour pair's collecting diffusions has not been measured on
+the drawn cell yet, so this section gives the template's floor only.
+
+Hand check of one pair-strike charge
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The least pair, B3 at 1 and B2 at 0 with 0 stored, is compared once with a hand calculation
+at typ_1p20V_25C. B3 is restored by XPT3, a 0.55 um pMOS gated by B2, and B2 by XNT2C and
+XNT2D, two 0.30 um nMOS in series gated by B3. The hand model takes each node's
+capacitance from the extracted netlist, as the single-node check does, and each restoring
+current as the effective current of its width, halved for the series pair. Each current
+falls in a straight line to nothing as its gating node crosses VDD/2. The two node voltages
+are stepped through the bench's pulse, and the pair upsets once both have crossed VDD/2.
+
+.. list-table:: Critical charge of B3 and B2, 0 stored, typ_1p20V_25C
+   :header-rows: 1
+
+   * - Node
+     - Capacitance (fF)
+     - Restoring current (uA)
+   * - B3
+     - 5.58
+     - 52.2
+   * - B2
+     - 9.22
+     - 28.2
+
+The hand model gives 8.71 fC and the bench 9.72 fC, 1.12 times the hand figure. The test
+``tests/test_seu.py::test_pair_critical_charge_against_a_hand_calculation`` made both figures
+on the extracted netlist of the build that this document describes, and fails outside a
+ratio of 1.5 either way. A source of the wrong sense or of twice the charge fails the
+bench's guards before any figure is read.
+
