@@ -93,7 +93,7 @@ docs: tables study datasheets
 PYTEST := $(PYTHON) -m pytest -q -p no:cacheprovider
 PYTEST_TEMP := $(CURDIR)/build/pytest
 PYTEST_FILES := $(filter-out test_repair test_gate_changes,$(patsubst tests/%.py,%,$(wildcard tests/test_*.py)))
-GATE_CASES := c2mos_gate_2 c2mos_gate_3 dice_gate_3 dice_gate_5 c2mos_gate_vss_1 c2mos_gate_vss_2 c2mos_gate_vss_3
+GATE_CASES := c2mos_gate_2 c2mos_gate_3 dice_gate_3 dice_gate_5 c2mos_gate_vss_1 c2mos_gate_vss_2 c2mos_gate_vss_3 without_its_diffusion
 
 .PHONY: pytest-repair pytest-repair-proof
 

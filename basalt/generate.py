@@ -82,6 +82,11 @@ def build(name, rules, folder=None, width_conflicts=None, room_conflicts=None):
     placement = None
     report = views.RoutingReport(cell)
     if cell.kind == "logic":
+        # a gate on a supply is routed to a diffusion of that supply, so the cell must hold one
+        for device in cell.schematic.devices:
+            if device.gate in cell.gate_supplies and not any(device.gate in (other.drain, other.source) for other in cell.schematic.devices):
+                raise BasaltError(f"{name}: {device.name} takes {device.gate} on its gate, and the cell has no {device.gate} "
+                                  "diffusion for the router to join it to")
         placement = place.place(cell, rules, width_conflicts, room_conflicts)
         drawing, placement = route_cell(cell, rules, placement, report)
         for pin, (_, x, y) in sorted(drawing.access.items()):

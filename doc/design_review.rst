@@ -821,3 +821,37 @@ unless another file is named.
      - Widening and placement lines give the drawn width.
      - ``test_widening_line_gives_the_drawn_width``, on the wide case drawn after one
        widening at its split boundary.
+
+Review of the gates on a supply
+-------------------------------
+
+One fresh reviewer read the requirement and the change that routes a supply that a gate
+takes, built cells with gates on either supply in both rows, and showed two faults, each with
+a test that it ran.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 28 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - Two pass devices with their gates on VDD, in a cell with no VDD diffusion, stopped
+       inside the router with a message that named neither the device nor the reason.
+     - medium
+     - Such a gate is refused before drawing, with the device and its gate net named.
+     - ``test_gate_on_a_supply_without_its_diffusion_is_refused_before_drawing`` in
+       ``tests/test_gate_changes.py``, on ``tests/cases/gate_on_vdd_without_diffusion``.
+   * - G2
+     - A window with its right side free counts the rail's part of a routed supply as far
+       away, though it has nodes inside the window, so the supply must reach the window's
+       right edge. On c2mos_gate_vss_1 the window from 0.48 to 1.515 um asks that of VSS.
+     - low
+     - Not fixed. A part with nodes inside the window is to be left out of the far parts in
+       ``repair.solve_window``. With that change the reviewer's window still ended INFEASIBLE
+       and the cell still widened, so it is not the cause of that widening.
+     - ``miss:route:supply_window`` in ``signoff/pending``. The reviewer's probe is not a
+       test in the project yet.

@@ -64,7 +64,9 @@ per attempt, and it holds three lists that the drawing obeys exactly.
 - The router leaves VDD and VSS alone, since their diffusions reach the rails on their own
   Metal1. A supply that a gate takes is routed like any other net instead, with every piece
   of Metal1 joined to its rail as one terminal, so the gate is wired to a diffusion of that
-  supply. A gate on a rail is a valid netlist, as the kit's decap cells show.
+  supply. A gate on a rail is a valid netlist, as the kit's decap cells show. A gate on a
+  supply that no diffusion of the cell carries is refused before drawing, with the device
+  named.
 
 Routing runs in two passes.
 

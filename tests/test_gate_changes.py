@@ -3,7 +3,7 @@ from pathlib import Path
 import pytest
 
 from basalt import generate
-from basalt.template import nm, template
+from basalt.template import BasaltError, nm, template
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -51,3 +51,10 @@ def test_gate_on_a_supply_is_joined_to_its_rail(case, tmp_path):
     rail = next(k for k, shape in enumerate(shapes) if shape.layer == "Metal1" and shape.box.left == 0 and shape.box.right == drawing.width)
     over_gate = [k for k, shape in enumerate(shapes) if shape.layer == "Metal1" and shape.box.touches(gates[0])]
     assert over_gate and all(component[k] == component[rail] for k in over_gate)
+
+
+def test_gate_on_a_supply_without_its_diffusion_is_refused_before_drawing(tmp_path):
+    with pytest.raises(BasaltError, match=r"hb_case: XP0 takes VDD on its gate, and the cell has no VDD diffusion for the router "
+                                          r"to join it to"):
+        generate.write("hb_case", tmp_path, template(), CASES / "gate_on_vdd_without_diffusion")
+    assert not (tmp_path / "gds").exists()
