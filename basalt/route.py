@@ -275,7 +275,7 @@ class Graph:
                     nets.add(BLOCKED)
                 for other, number in fixed[layer].near(box, g.spacing[layer]):
                     net = self.fixed[number].net
-                    nets.add(net if net and (net not in SUPPLIES or net in self.routed) else BLOCKED)
+                    nets.add(net if self.routes(net) else BLOCKED)
                     if any(box_distance(box, other)):
                         facing[k].append((layer, box, other))
             if len(nets) > 1 or BLOCKED in nets:
@@ -388,8 +388,11 @@ class Graph:
         return found
 
     def nets(self, cell):
-        return sorted({shape.net for shape in self.fixed if shape.net and (shape.net not in SUPPLIES or shape.net in self.routed)}
-                      | set(cell.pins))
+        return sorted({shape.net for shape in self.fixed if self.routes(shape.net)} | set(cell.pins))
+
+    def routes(self, net):
+        """Whether the router joins this net: every signal, and a supply only where a gate takes it."""
+        return bool(net) and (net not in SUPPLIES or net in self.routed)
 
     def reach(self, start, edges):
         """The track nodes that the edges join to any of the start nodes."""

@@ -530,7 +530,10 @@ def staleness_trials(study, listed, known, corner):
             raise BasaltError(f"no stored value puts {at_one} at 1 and {at_zero} at 0")
         return Pair(at_one, at_zero, values[0])
 
-    trials = [(pair(*nodes), CEILING, False) for nodes, charges in sorted(study.items()) if charges.get(corner, 0) is None]
+    lacking = [" ".join(nodes) for nodes, charges in sorted(study.items()) if corner not in charges]
+    if lacking:
+        raise BasaltError(f"the study gives no figure at {corner} for {', '.join(lacking)}")
+    trials = [(pair(*nodes), CEILING, False) for nodes, charges in sorted(study.items()) if charges[corner] is None]
     least = {}
     for nodes in map(tuple, listed):
         charge = study.get(nodes, {}).get(corner)

@@ -592,6 +592,12 @@ def test_least_listed_pair_in_either_order(order):
     assert {case.nodes for case, _, _ in trials} == {("B3", "B2")}
 
 
+def test_study_without_the_corner_fails():
+    study = {("A0", "A1"): {"slow_1p08V_125C": None}, ("B3", "B2"): {"typ_1p20V_25C": 9.7}}
+    with pytest.raises(BasaltError, match="the study gives no figure at typ_1p20V_25C for A0 A1"):
+        seu.staleness_trials(study, [["B3", "B2"]], known_levels(), "typ_1p20V_25C")
+
+
 def test_listed_pair_missing_from_the_study_fails():
     with pytest.raises(BasaltError, match="the listed pair B3 B2 has no charge at typ_1p20V_25C"):
         seu.staleness_trials({}, [["B3", "B2"]], known_levels(), "typ_1p20V_25C")
