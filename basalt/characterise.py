@@ -50,11 +50,17 @@ RESOLUTION = 1e-12
 MOST_STEPS = 16
 REACH = 0.3e-9
 
+# the clock falls LOW_PHASE before the measured edge, or earlier where the farthest data edge would overlap its ramp
+LOW_PHASE = 2e-9
+
 # simulator options
-# the searches take a looser truncation error than the tables, since a pass or fail does not hang on a picosecond
+# the races of setup and hold take a tenth of the tolerance and a 5 ps longest step, because their limit lies on a
+# steep bend of clock-to-output and the looser options moved it by over a picosecond
 TABLES = ".option klu method=gear reltol=1e-3 chgtol=1e-16 trtol=1"
 QUICK = ".option klu method=gear reltol=1e-3 chgtol=1e-16"
+RACES = ".option klu method=gear reltol=1e-4 chgtol=1e-16"
 LONGEST_STEP = 200e-12
+RACE_STEP = 5e-12
 
 REFERENCE = "sg13g2_dfrbp_1"
 
@@ -365,7 +371,7 @@ class Edge:
     slew: float
 
 
-def deck(target, corner, trials, title, options, start=None):
+def deck(target, corner, trials, title, options, start=None, longest=LONGEST_STEP):
     """One run of trials, each an alter of the sources and loads and a transient. start holds the volts of inner nets
     and outputs that the operating point of every trial begins from."""
     vdd = corner.vdd
@@ -381,7 +387,7 @@ def deck(target, corner, trials, title, options, start=None):
             edges = [edge for edge in trial.edges if edge.pin == pin]
             lines.append(f"alter @v{node(pin)}[pwl] = [ {waveform(trial.start[pin], edges, vdd, trial.end, title)} ]")
         lines += [f"alter c{node(pin)} = {load:.6g}" for pin, load in trial.loads.items()]
-        lines.append(f"tran {seconds(LONGEST_STEP / 10)} {seconds(trial.end)} 0 {seconds(LONGEST_STEP)}")
+        lines.append(f"tran {seconds(longest / 10)} {seconds(trial.end)} 0 {seconds(longest)}")
         lines += [f"let charge_{source} = integ(i({source}))" for source in sorted(trial.sources)]
         lines += trial.lines + ["destroy all"]
     return "\n".join(lines + ["quit", ".endc", ".end"]) + "\n"
@@ -416,8 +422,8 @@ class Runs:
         self.pool.shutdown(wait=True, cancel_futures=True)
 
 
-def submit(runs, folder, target, corner, trials, options, start=None):
-    text = deck(target, corner, trials, f"{target.name} at {corner.name}, {Path(folder).name}", options, start)
+def submit(runs, folder, target, corner, trials, options, start=None, longest=LONGEST_STEP):
+    text = deck(target, corner, trials, f"{target.name} at {corner.name}, {Path(folder).name}", options, start, longest)
     return runs.submit(folder, text, corner, [name for trial in trials for name in trial.names])
 
 
@@ -578,25 +584,44 @@ class Search:
 
 
 def race_start(target, kind, edge):
-    """(input levels, stored state) before the race of a data edge against the rising clock."""
+    """(input levels, stored state) where the operating point of a race's trial begins, both the opposite of the state
+    that the race itself begins from."""
     stored = 1 - edge if kind == "setup" else edge
-    return {**{pin: 0 for pin in target.inputs}, target.flop["next_state"]: 1 - edge}, stored
+    return {**{pin: 0 for pin in target.inputs}, target.flop["next_state"]: 1 - stored}, 1 - stored
 
 
 def race(target, vdd, kind, edge, gap, related, constrained, load, prefix):
-    """A trial that moves the data pin gap before (setup) or after (hold) the rising clock, from the state of race_start,
-    and gives the time from the clock to the last crossing of each output that the clock switches."""
+    """A trial that moves the data pin gap before (setup) or after (hold) the rising clock, and gives the time from the
+    clock to the last crossing of each output that the clock switches."""
     clock, data = target.flop["clocked_on"], target.flop["next_state"]
     span, reach = window(max(related, constrained), load), REACH + ramp(related) + ramp(constrained)
-    start, stored = race_start(target, kind, edge)
-    levels = {**start, **stored_levels(target, stored)}
-    moment = span / 4 + reach
+    start, opposite = race_start(target, kind, edge)
+    stored = 1 - opposite
+    trial = Trial(start, 0.0, loads={pin: load for pin in target.outputs})
+
+    # clocked history
+    # the series nodes of the clocked stages keep the charge of the last clock edges for far longer than a clock period,
+    # where an operating point leaves them at their leakage balance, so the race follows two clock cycles that write the
+    # opposite state and then the stored one
+    # D moves in the middle of each high phase, clear of the hold window, as it does a clock-to-output after the edge in a
+    # shift register
+    first = span / 4
+    second = first + 2 * span
+    moment = second + span + max(LOW_PHASE, reach + (ramp(related) + ramp(constrained)) / 2 + GUARD)
+    trial.edges += [Edge(clock, first, 1, related), Edge(clock, first + span, 0, related),
+                    Edge(clock, second, 1, related), Edge(clock, second + span, 0, related)]
+    trial.edges.append(Edge(data, first + span / 2, stored, constrained))
+    if stored == edge:
+        trial.edges.append(Edge(data, second + span / 2, 1 - edge, constrained))
+    levels = {**start, data: 1 - edge, **stored_levels(target, stored)}
+
+    # race
     moved = moment - gap if kind == "setup" else moment + gap
-    trial = Trial(start, max(moment, moved) + span, loads={pin: load for pin in target.outputs})
+    trial.end = max(moment, moved) + span
     trial.edges += [Edge(clock, moment, 1, related), Edge(data, moved, edge, constrained)]
-    first = min(moment - ramp(related) / 2, moved - ramp(constrained) / 2) - GUARD
+    ready = min(moment - ramp(related) / 2, moved - ramp(constrained) / 2) - GUARD
     for pin, level in outputs_at(target, levels).items():
-        trial.checks.append((trial.level(f"{prefix}b{node(pin)}", node(pin), first), level, f"{pin} before the race of {prefix}"))
+        trial.checks.append((trial.level(f"{prefix}b{node(pin)}", node(pin), ready), level, f"{pin} before the race of {prefix}"))
     order = [{data: edge}, {clock: 1}] if kind == "setup" else [{clock: 1}, {data: edge}]
     before = outputs_at(target, levels)
     for changes in order:
@@ -674,8 +699,8 @@ class Plan:
     def where(self, name):
         return f"{self.target.name} at {self.corner.name}, {name}"
 
-    def submit(self, runs, name, trials, options, start=None):
-        return submit(runs, self.folder / name, self.target, self.corner, trials, options, start)
+    def submit(self, runs, name, trials, options, start=None, longest=LONGEST_STEP):
+        return submit(runs, self.folder / name, self.target, self.corner, trials, options, start, longest)
 
     def start(self, runs):
         target, vdd, light = self.target, self.vdd, self.target.loads[0]
@@ -755,7 +780,7 @@ class Plan:
         for (kind, edge), entries in groups.items():
             volts = self.state_volts(*race_start(self.target, kind, edge))
             name = f"{kind}_{'rise' if edge else 'fall'}_step{turn:02d}"
-            futures[kind, edge] = self.submit(runs, name, [trial for _, trial, _ in entries], QUICK, volts)
+            futures[kind, edge] = self.submit(runs, name, [trial for _, trial, _ in entries], RACES, volts, RACE_STEP)
         return groups, futures
 
     def settle(self, submitted):
@@ -844,7 +869,12 @@ class Plan:
             return sum(step.energy for step in steps) / len(steps)
 
         slews = range(len(INDEX.slews))
-        figures.power.append(Power(clock, "", "", (), {edge: [quiet(f"clock {edge}", s) for s in slews] for edge in ("rise", "fall")}))
+        output = next(pin for pin in target.outputs if target.pins[pin]["function"] == target.flop["state"])
+        rise, fall = ([quiet(f"clock {edge}", s) for s in slews] for edge in ("rise", "fall"))
+
+        # the output's table holds the whole energy of a rising edge that moves the output, so the clock's gives it none
+        figures.power.append(Power(clock, "", f"({data}&{output})|(!{data}&!{output})", (), {"rise": rise, "fall": fall}))
+        figures.power.append(Power(clock, "", f"({data}&!{output})|(!{data}&{output})", (), {"rise": [0.0] * len(slews), "fall": fall}))
         for when, phase in ((f"!{clock}", "open"), (clock, "shut")):
             figures.power.append(Power(data, "", when, (), {edge: [quiet(f"data {edge} {phase}", s) for s in slews] for edge in ("rise", "fall")}))
 

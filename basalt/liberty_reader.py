@@ -120,7 +120,8 @@ def read(path):
 
 
 def template_of(library, group):
-    found = [one for one in library.all("lu_table_template") if one.names == group.names]
+    kind = "power_lut_template" if group.kind.endswith("_power") else "lu_table_template"
+    found = [one for one in library.all(kind) if one.names == group.names]
     if len(found) != 1:
         raise BasaltError(f"{group.kind} uses template {' '.join(group.names)}, which the library defines {len(found)} times")
     return found[0]

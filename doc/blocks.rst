@@ -142,7 +142,7 @@ for each of its 120 transistors.
 Place and route
 ---------------
 
-.. list-table:: Place and route at the defaults, each block in its own run of ``flow.build_block`` by ``make -j8 all``, with other jobs sharing the cores
+.. list-table:: Place and route at the defaults, each block in its own run of ``flow.build_block`` by ``make -j3 block`` on four cores
    :header-rows: 1
 
    * - Block
@@ -153,18 +153,18 @@ Place and route
    * - hb_sr8_c2mos
      - 71.04 by 25.20
      - 0
-     - 19
-     - 0.534, 0.078
+     - 8
+     - 0.535, 0.076
    * - hb_sr8_dice
      - 132.48 by 25.20
      - 0
-     - 88
-     - 0.600, 0.133
+     - 23
+     - 0.603, 0.129
    * - hb_showcase
      - 57.12 by 25.20
      - 0
-     - 85
-     - 0.691, 0.136
+     - 27
+     - 0.692, 0.133
 
 Most of the routing time of the two blocks with DICE flops goes into the router's pin access
 analysis of hb_dff_dice_x1. signoff's routed check passes on hb_showcase with every row cell

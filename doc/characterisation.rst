@@ -92,16 +92,29 @@ The hang guard of ``basalt/ngspice.py`` applies, and reaching it fails the run.
      - 4 a step
      - one step of the nine searches of that kind and data edge
 
-hb_inv_x2 takes 9 runs a corner, hb_dff_c2mos_x1 and sg13g2_dfrbp_1 about 60 each. The whole
-library with the kit flop at the four corners takes 524 runs and about 150 s on 8 cores,
-about 17 minutes of processor time, two thirds of it in the searches, as the last line of
-``python -m basalt.characterise`` in ``make`` and in the CI log gives them.
+hb_inv_x2 takes 9 runs a corner, and each flop about 60. The whole library with the kit flop
+at the four corners took 768 runs and 901 s on 8 cores in the run that wrote the committed
+Liberty, with 117 minutes of processor time. The last line of
+``python -m basalt.characterise`` in ``make`` and in the CI log gives these figures.
 
 Every step of a transient lasts 1.5 ns, plus twice the input's ramp, plus 40 ns per pF of
 load. Every output must end each step within 2 % of the rail that the cell's function gives,
 or the run fails. A flop's transients begin from a stored state that the operating point
 reaches by ``.nodeset`` from the ``leakage_states`` run, and the first step's check confirms
 it.
+
+A setup or hold race is clocked twice before its measured edge, as a flop in a running design
+has been. The series nodes inside the clocked stages keep the charge that the last clock edges
+left on them for far longer than a clock period, while an operating point leaves them at their
+leakage balance. The race therefore begins from the opposite state. Its first rising edge
+writes the level that the measured edge takes, and its second writes the opposite level. D
+moves in the middle of each high phase, as it does one clock-to-output after the edge in a
+shift register. The clock falls 2 ns before the measured edge, or earlier where the farthest
+data edge of the bracket would overlap its ramp. A check before the race confirms the stored
+level.
+
+The races run with a relative tolerance of 1e-4 and a longest step of 5 ps, because their
+limit lies on a steep bend of clock-to-output. All other runs take 1e-3 and 200 ps.
 
 Index and thresholds
 --------------------
@@ -160,9 +173,12 @@ Figures
        The load's charge is measured rather than taken as C VDD, so that the integration error
        of the large load current cancels.
 
-Each output has ``internal_power`` tables by slew and load for its arc. The flop also gives
-the clock's energy when the output stands, and the data pin's energy with the clock low and
-high, under ``when`` conditions, as tables by slew.
+Each output has ``internal_power`` tables by slew and load for its arc, which hold the whole
+energy of an edge that switches the output. The flop gives the clock's energy, measured with
+D and Q low, as tables by slew under two ``when`` conditions. When D equals Q, both
+edges carry it. When D differs from Q, the rising edge moves Q and carries no energy of its
+own, so that a tool does not count the clock's share of that edge twice. The data pin's
+energy with the clock low and high is given under ``when`` conditions, as tables by slew.
 
 The search of a setup or hold limit is a bisection between a failing and a passing end,
 0.3 ns plus both ramps either side of the clock. It runs both ends first: a failing end that
@@ -222,7 +238,45 @@ asserts.
      - a cycle's energy from VDD, 353.48 fJ, less C V\ :sup:`2`, 345.6 fJ
      - 5 %
 
-The same file tests that the ngspice of a running characteriser run has one thread, read
-from ``/proc/PID/status``, that the slowest side state is chosen whichever state comes first,
-that a missing or a garbled netlist and a run that misses a measurement fail, and that a
-search that reaches its step limit fails, alone and in a whole run.
+Setup and hold, which signoff simulates only at the limit and 30 % short of it, are simulated
+again by ``tests/test_clocked_constraints.py`` from a deck of its own. It takes every setup and
+hold table of both flops at the four corners at 0.1 ns on both pins, clocks the flop twice
+before the measured edge, and simulates the data edge one band past the limit, where the
+flop must pass, and one band short of it, where it must fail. The band is 5 % or 2 ps,
+whichever is larger. Hold with D falling of hb_dff_dice_x1 at slow_1p08V_m40C must also pass
+at the table's value itself. ``tests/test_flop_energy.py`` simulates hb_dff_c2mos_x1 at
+typ_1p20V_25C with 0.1 ns edges and 7 fF on Q, and compares the energy from VDD of three
+clock edges with what a tool charges from the Liberty. The values below are printed by
+``python3 -m pytest -s`` on the two files, with the committed Liberty.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - Liberty
+     - Second value
+     - Tolerance
+   * - hold, D falling, hb_dff_dice_x1, slow_1p08V_m40C
+     - 130.5 ps
+     - push-out 13.88 % one band short, 9.89 % at the limit, 6.86 % one band past
+     - 10 % push-out
+   * - CLK rising, Q rising, Q arc plus CLK
+     - 35.36 fJ
+     - 35.39 fJ
+     - 5 %
+   * - CLK rising, D and Q low
+     - 13.65 fJ
+     - 13.68 fJ
+     - 5 %
+   * - CLK falling, D and Q low
+     - 20.76 fJ
+     - 21.02 fJ
+     - 5 %
+
+``tests/test_characterise.py`` also tests that the ngspice of a running characteriser run has
+one thread, read from ``/proc/PID/status``, that the slowest side state is chosen whichever
+state comes first, that a missing or a garbled netlist and a run that misses a measurement
+fail, and that a search that reaches its step limit fails, alone and in a whole run. It
+checks at both ends of the bracket and at the widest slews that every race is clocked twice,
+with D at the right level at each rising edge and its moves clear of the clock's edges.

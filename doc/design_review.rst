@@ -855,3 +855,30 @@ a test that it ran.
        and the cell still widened, so it is not the cause of that widening.
      - ``miss:route:supply_window`` in ``signoff/pending``. The reviewer's probe is not a
        test in the project yet.
+
+Faults in the characterisation
+------------------------------
+
+Two faults of the Liberty were found by simulating it again, each shown with its figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 28 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - Races began from an operating point, so hold with D falling of hb_dff_dice_x1 at
+       slow_1p08V_m40C read 121.2 ps, not 130.5 ps.
+     - low
+     - Races follow two clock cycles at a tighter tolerance.
+     - ``tests/test_clocked_constraints.py``
+   * - C2
+     - The CLK pin's energy had no ``when``, so a tool counted it twice on an edge that
+       moves Q.
+     - low
+     - No clock energy on a rising edge when D differs from Q.
+     - ``tests/test_flop_energy.py``

@@ -175,6 +175,42 @@ def test_characterisation_whose_search_hits_its_limit_fails(tmp_path, capsys):
     assert not (tmp_path / "lib").exists()
 
 
+# races of setup and hold
+
+def level_at(trial, pin, time):
+    level = trial.start[pin]
+    for edge in sorted((edge for edge in trial.edges if edge.pin == pin), key=lambda edge: edge.time):
+        if edge.time <= time:
+            level = edge.level
+    return level
+
+
+RACES = [(kind, edge, slews) for kind in ("setup", "hold") for edge in (1, 0) for slews in ((10e-12, 10e-12), (500e-12, 10e-12), (10e-12, 500e-12))]
+
+
+@pytest.mark.parametrize(("kind", "edge", "slews"), RACES, ids=[f"{kind}-{edge}-{slews[0] * 1e12:g}-{slews[1] * 1e12:g}" for kind, edge, slews in RACES])
+def test_race_follows_two_clock_cycles(kind, edge, slews):
+    target = characterise.library_target("hb_dff_c2mos_x1", FIXTURES)
+    related, constrained = slews
+    reach = characterise.REACH + characterise.ramp(related) + characterise.ramp(constrained)
+    for gap in (-reach, reach):
+        trial, (moment, watched) = characterise.race(target, 1.2, kind, edge, gap, related, constrained, 1e-15, "r")
+        rises = sorted(found.time for found in trial.edges if found.pin == "CLK" and found.level == 1)
+        falls = sorted(found.time for found in trial.edges if found.pin == "CLK" and found.level == 0)
+        assert rises[-1] == moment and len(rises) == 3 and len(falls) == 2
+        stored = 1 - edge if kind == "setup" else edge
+        assert (trial.start["D"], level_at(trial, "D", rises[0]), level_at(trial, "D", rises[1])) == (1 - stored, 1 - stored, stored)
+        assert level_at(trial, "D", falls[1]) == 1 - edge
+        assert characterise.race_start(target, kind, edge) == ({"D": 1 - stored, "CLK": 0}, 1 - stored)
+
+        # the clock's last fall and its data moves lie clear of the hold window and of the farthest race edge
+        assert moment - falls[1] > characterise.LOW_PHASE - 1e-15
+        data = sorted(found.time for found in trial.edges if found.pin == "D")
+        assert all(rises[at] + characterise.ramp(related) < data[at] < falls[at] - characterise.ramp(related) for at in range(len(data) - 1))
+        assert falls[1] + characterise.ramp(related) / 2 < data[-1] - characterise.ramp(constrained) / 2
+        assert [level for _, _, level in watched.values()] == [1 - stored]
+
+
 # figures that signoff compares only within a factor, against a second simulation
 
 def test_pin_capacitance_equals_small_signal_capacitance_over_the_swing(tmp_path, inverter):

@@ -88,3 +88,18 @@ def test_datasheet_refuses_an_unknown_time_unit(library):
     with pytest.raises(BasaltError, match="time_unit 1fs"):
         datasheet.figures(library, "hb_inv_x2")
     library.attributes["time_unit"] = '"1ns"'
+
+
+POWER = """library (x) {
+  lu_table_template (t2) { variable_1 : input_net_transition; index_1 ("0.1, 0.2"); }
+  power_lut_template (t2) { variable_1 : input_transition_time; index_1 ("0.1, 0.3"); }
+  cell (a) { pin (A) { internal_power () { rise_power (t2) { values ("1, 3"); } } } }
+}"""
+
+
+def test_power_table_takes_the_power_template():
+    library = liberty.parse(POWER, "case")
+    rise = library.one("cell", "a").one("pin", "A").one("internal_power").one("rise_power")
+    assert liberty.at(library, rise, {"input_transition_time": 0.2}) == pytest.approx(2.0)
+    with pytest.raises(BasaltError, match="no value given for input_transition_time"):
+        liberty.at(library, rise, {"input_net_transition": 0.2})

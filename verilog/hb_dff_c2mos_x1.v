@@ -11,7 +11,7 @@ module hb_dff_c2mos_x1 (D, CLK, Q);
 
   specify
     (posedge CLK => (Q +: D)) = (0.2903, 0.3092);
-    $hold(posedge CLK, D, 0.0235);
-    $setup(D, posedge CLK, 0.0755);
+    $hold(posedge CLK, D, 0.026);
+    $setup(D, posedge CLK, 0.0742);
   endspecify
 endmodule
