@@ -243,8 +243,9 @@ again by ``tests/test_clocked_constraints.py`` from a deck of its own. It takes 
 hold table of both flops at the four corners at 0.1 ns on both pins, clocks the flop twice
 before the measured edge, and simulates the data edge one band past the limit, where the
 flop must pass, and one band short of it, where it must fail. The band is 5 % or 2 ps,
-whichever is larger. Hold with D falling of hb_dff_dice_x1 at slow_1p08V_m40C must also pass
-at the table's value itself. ``tests/test_flop_energy.py`` simulates hb_dff_c2mos_x1 at
+whichever is larger. It also simulates the data edge at the table's value itself, where the
+flop should pass. Five setup tables push out by 10.01 % to 10.04 % there, a numerical
+difference between the two decks, and stand in ``signoff/pending`` as listed misses. ``tests/test_flop_energy.py`` simulates hb_dff_c2mos_x1 at
 typ_1p20V_25C with 0.1 ns edges and 7 fF on Q, and compares the energy from VDD of three
 clock edges with what a tool charges from the Liberty. The values below are printed by
 ``python3 -m pytest -s`` on the two files, with the committed Liberty.
