@@ -513,13 +513,18 @@ def state_steps(target, state):
     return start, steps
 
 
+def state_output(target):
+    """The flop's output whose function is its stored state."""
+    return next(pin for pin in target.outputs if target.pins[pin]["function"] == target.flop["state"])
+
+
 def leakage_states(target):
     """[(when, levels)], the flop's by stored state."""
     names = target.inputs + ([target.flop["state"]] if target.flop else [])
     states = [dict(zip(names, values)) for values in itertools.product((0, 1), repeat=len(names))]
     if not target.flop:
         return [("&".join(pin if state[pin] else f"!{pin}" for pin in target.inputs), state) for state in states]
-    output = next(pin for pin in target.outputs if target.pins[pin]["function"] == target.flop["state"])
+    output = state_output(target)
     return [(output if state[target.flop["state"]] else f"!{output}", state) for state in states]
 
 
@@ -869,7 +874,7 @@ class Plan:
             return sum(step.energy for step in steps) / len(steps)
 
         slews = range(len(INDEX.slews))
-        output = next(pin for pin in target.outputs if target.pins[pin]["function"] == target.flop["state"])
+        output = state_output(target)
         rise, fall = ([quiet(f"clock {edge}", s) for s in slews] for edge in ("rise", "fall"))
 
         # the output's table holds the whole energy of a rising edge that moves the output, so the clock's gives it none

@@ -1,11 +1,10 @@
-import concurrent.futures
-import re
 from pathlib import Path
 
 import pytest
 
-from basalt import liberty_reader, ngspice
+from basalt import characterise, liberty_reader, ngspice
 from basalt.template import BasaltError
+from benches import cell_chain
 
 REPO = Path(__file__).resolve().parent.parent
 EXTRACTED = REPO / "build" / "extracted"
@@ -32,13 +31,6 @@ ROWS = [("hb_dff_dice_x1", "slow_1p08V_m40C", "hold", 0)]
 ROWS += [row for row in ((flop, corner, kind, edge) for flop in FLOPS for corner in CORNERS for kind, edge in RACES) if row != ROWS[0]]
 
 
-def ports(netlist, name):
-    found = re.search(rf"^\.subckt\s+{name}\s+(.*)$", netlist.read_text(), re.M | re.I)
-    if not found:
-        raise BasaltError(f"{netlist} holds no .subckt {name}")
-    return found[1].split()
-
-
 def pwl(start, edges, vdd):
     points = [(0.0, start)]
     for middle, level in edges:
@@ -59,7 +51,7 @@ def clocked_race(flop, corner, kind, edge, gap):
     data.append((MEASURED - gap if kind == "setup" else MEASURED + gap, edge))
     clock = [(RISES[0], 1), (RISES[0] + HIGH, 0), (RISES[1], 1), (MEASURED - CLOCK_FALL_BEFORE, 0), (MEASURED, 1)]
     netlist = EXTRACTED / f"{flop}.spice"
-    nodes = " ".join(port.lower() for port in ports(netlist, flop))
+    nodes = " ".join(port.lower() for port in characterise.read_netlist(netlist, flop)[0])
     vdd = corner.vdd
     taken = before if kind == "hold" else edge
     return "\n".join([
@@ -102,11 +94,8 @@ def simulate(folder, flop, corner, kind, edge, gap):
 
 def liberty_limit(flop, corner, kind, edge):
     library = liberty_reader.read(REPO / "lib" / f"hb_sg13g2_{corner}.lib")
-    found = [timing for timing in library.one("cell", flop).one("pin", "D").all("timing")
-             if timing.attributes.get("timing_type") == f"{kind}_rising"]
-    table = found[0].one("rise_constraint" if edge else "fall_constraint")
     points = {"related_pin_transition": SLEW * 1e9, "constrained_pin_transition": SLEW * 1e9}
-    return liberty_reader.at(library, table, points) * 1e-9
+    return cell_chain.arc(library, flop, "D", f"{kind}_rising", ("rise_constraint" if edge else "fall_constraint",), points) * 1e-9
 
 
 def band(limit):

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from basalt import liberty_reader, ngspice
+from basalt import characterise, liberty_reader, ngspice
 
 REPO = Path(__file__).resolve().parent.parent
 FLOP = "hb_dff_c2mos_x1"
@@ -49,8 +49,9 @@ def measured(tmp_path_factory):
     vdd = corner.vdd
     netlist = REPO / "build" / "extracted" / f"{FLOP}.spice"
     clock = [(at, 1) for at in RISES] + [(at, 0) for at in FALLS]
+    nodes = " ".join(port.lower() for port in characterise.read_netlist(netlist, FLOP)[0])
     lines = ["* clock energy of a flop", ".include corner.inc", f".include {netlist}", ".option klu method=gear reltol=1e-4",
-             f"vvdd vdd 0 {vdd}", "vvss vss 0 0", f"x0 d clk q vdd vss {FLOP}",
+             f"vvdd vdd 0 {vdd}", "vvss vss 0 0", f"x0 {nodes} {FLOP}",
              f"vclk clk 0 pwl({pwl(clock, vdd)})", f"vd d 0 pwl({pwl([(DATA_RISE, 1)], vdd)})",
              "vload q q_load 0", f"cq q_load 0 {LOAD}", ".control", f"tran 1p {END:.6g} 0 5p",
              f"let vdd_volts = {vdd}", "let supply = integ(i(vvdd))", "let load = integ(i(vload))"]
