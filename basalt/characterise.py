@@ -52,6 +52,7 @@ REACH = 0.3e-9
 
 # the clock falls LOW_PHASE before the measured edge, or earlier where the farthest data edge would overlap its ramp
 LOW_PHASE = 2e-9
+HISTORIES = ("toggled", "held")
 
 # simulator options
 # the races of setup and hold take a tenth of the tolerance and a 5 ps longest step, because their limit lies on a
@@ -588,36 +589,40 @@ class Search:
             self.failing = middle
 
 
-def race_start(target, kind, edge):
-    """(input levels, stored state) where the operating point of a race's trial begins, both the opposite of the state
-    that the race itself begins from."""
+def race_start(target, kind, edge, history):
+    """(input levels, stored state) where the operating point of a race's trial begins: the opposite of the state that
+    the race itself begins from for a toggled flop, and that state with the data pin at it for a held one."""
     stored = 1 - edge if kind == "setup" else edge
-    return {**{pin: 0 for pin in target.inputs}, target.flop["next_state"]: 1 - stored}, 1 - stored
+    begins = 1 - stored if history == "toggled" else stored
+    return {**{pin: 0 for pin in target.inputs}, target.flop["next_state"]: begins}, begins
 
 
-def race(target, vdd, kind, edge, gap, related, constrained, load, prefix):
+def race(target, vdd, kind, edge, gap, related, constrained, load, prefix, history):
     """A trial that moves the data pin gap before (setup) or after (hold) the rising clock, and gives the time from the
     clock to the last crossing of each output that the clock switches."""
     clock, data = target.flop["clocked_on"], target.flop["next_state"]
     span, reach = window(max(related, constrained), load), REACH + ramp(related) + ramp(constrained)
-    start, opposite = race_start(target, kind, edge)
-    stored = 1 - opposite
+    start, _ = race_start(target, kind, edge, history)
+    stored = 1 - edge if kind == "setup" else edge
     trial = Trial(start, 0.0, loads={pin: load for pin in target.outputs})
 
     # clocked history
     # the series nodes of the clocked stages keep the charge of the last clock edges for far longer than a clock period,
-    # where an operating point leaves them at their leakage balance, so the race follows two clock cycles that write the
-    # opposite state and then the stored one
+    # and a flop that has held its level carries other charge there than one that has just toggled, so every race runs
+    # after both histories and the table takes the larger limit
+    # a toggled flop follows two clock cycles that write the opposite state and then the stored one, and a held flop
+    # begins from the operating point of the stored state and one cycle writes it again
     # D moves in the middle of each high phase, clear of the hold window, as it does a clock-to-output after the edge in a
     # shift register
     first = span / 4
-    second = first + 2 * span
-    moment = second + span + max(LOW_PHASE, reach + (ramp(related) + ramp(constrained)) / 2 + GUARD)
-    trial.edges += [Edge(clock, first, 1, related), Edge(clock, first + span, 0, related),
-                    Edge(clock, second, 1, related), Edge(clock, second + span, 0, related)]
-    trial.edges.append(Edge(data, first + span / 2, stored, constrained))
+    rises = [first, first + 2 * span] if history == "toggled" else [first]
+    for rise in rises:
+        trial.edges += [Edge(clock, rise, 1, related), Edge(clock, rise + span, 0, related)]
+    if history == "toggled":
+        trial.edges.append(Edge(data, first + span / 2, stored, constrained))
     if stored == edge:
-        trial.edges.append(Edge(data, second + span / 2, 1 - edge, constrained))
+        trial.edges.append(Edge(data, rises[-1] + span / 2, 1 - edge, constrained))
+    moment = rises[-1] + span + max(LOW_PHASE, reach + (ramp(related) + ramp(constrained)) / 2 + GUARD)
     levels = {**start, data: 1 - edge, **stored_levels(target, stored)}
 
     # race
@@ -764,28 +769,29 @@ class Plan:
             self.sequences[f"sequence_s{s}"] = (keys, trials, self.submit(runs, f"sequence_s{s}", trials, TABLES, volts))
 
         # searches
-        for kind, edge in itertools.product(("setup", "hold"), (1, 0)):
+        for kind, edge, history in itertools.product(("setup", "hold"), (1, 0), HISTORIES):
             for (r, related), (c, constrained) in itertools.product(enumerate(INDEX.constraint_slews), repeat=2):
                 reach = REACH + ramp(related) + ramp(constrained)
                 slews = f"{related * 1e12:g} and {constrained * 1e12:g} ps"
-                name = self.where(f"{kind} of {data} {'rise' if edge else 'fall'} to {clock} at slews {slews}")
-                self.searches.append(((kind, edge, r, c), Search(name, -reach, reach, RESOLUTION, self.most_steps), related, constrained))
+                name = self.where(f"{kind} of {data} {'rise' if edge else 'fall'} to {clock} at slews {slews}, {history}")
+                search = Search(name, -reach, reach, RESOLUTION, self.most_steps)
+                self.searches.append(((kind, edge, history, r, c), search, related, constrained))
 
     def round(self, runs, turn):
         """Submit one step of every open search, or return None when all are done."""
         groups = {}
         for entry in self.searches:
-            (kind, edge, r, c), search, related, constrained = entry
+            (kind, edge, history, r, c), search, related, constrained = entry
             for g, gap in enumerate(search.asks()):
-                trial, watch = race(self.target, self.vdd, kind, edge, gap, related, constrained, self.target.loads[0], f"r{r}c{c}g{g}")
-                groups.setdefault((kind, edge), []).append((entry, trial, watch))
+                trial, watch = race(self.target, self.vdd, kind, edge, gap, related, constrained, self.target.loads[0], f"r{r}c{c}g{g}", history)
+                groups.setdefault((kind, edge, history), []).append((entry, trial, watch))
         if not groups:
             return None
         futures = {}
-        for (kind, edge), entries in groups.items():
-            volts = self.state_volts(*race_start(self.target, kind, edge))
-            name = f"{kind}_{'rise' if edge else 'fall'}_step{turn:02d}"
-            futures[kind, edge] = self.submit(runs, name, [trial for _, trial, _ in entries], RACES, volts, RACE_STEP)
+        for (kind, edge, history), entries in groups.items():
+            volts = self.state_volts(*race_start(self.target, kind, edge, history))
+            name = f"{kind}_{'rise' if edge else 'fall'}_{history}_step{turn:02d}"
+            futures[kind, edge, history] = self.submit(runs, name, [trial for _, trial, _ in entries], RACES, volts, RACE_STEP)
         return groups, futures
 
     def settle(self, submitted):
@@ -903,7 +909,10 @@ class Plan:
         for kind in ("setup", "hold"):
             tables = {}
             for edge, level in (("rise", 1), ("fall", 0)):
-                found = {(r, c): search.passing for (searched, way, r, c), search, _, _ in self.searches if (searched, way) == (kind, level)}
+                found = {}
+                for (searched, way, _, r, c), search, _, _ in self.searches:
+                    if (searched, way) == (kind, level):
+                        found[r, c] = max(found.get((r, c), search.passing), search.passing)
                 tables[edge] = [[found[r, c] for c in range(size)] for r in range(size)]
             figures.constraints.append(Constraint(target.flop["next_state"], target.flop["clocked_on"], f"{kind}_rising", tables))
 

@@ -153,18 +153,18 @@ Place and route
    * - hb_sr8_c2mos
      - 71.04 by 25.20
      - 0
-     - 8
-     - 0.535, 0.076
+     - 6
+     - 0.534, 0.076
    * - hb_sr8_dice
      - 132.48 by 25.20
      - 0
-     - 23
-     - 0.603, 0.129
+     - 21
+     - 0.602, 0.128
    * - hb_showcase
      - 57.12 by 25.20
      - 0
-     - 27
-     - 0.692, 0.133
+     - 23
+     - 0.691, 0.133
 
 Most of the routing time of the two blocks with DICE flops goes into the router's pin access
 analysis of hb_dff_dice_x1. signoff's routed check passes on hb_showcase with every row cell

@@ -88,14 +88,14 @@ The hang guard of ``basalt/ngspice.py`` applies, and reaching it fails the run.
    * - ``sequence_sN``
      - 7
      - one per input slew, with one transient per load
-   * - ``setup_EDGE_stepNN``, ``hold_EDGE_stepNN``
-     - 4 a step
-     - one step of the nine searches of that kind and data edge
+   * - ``setup_EDGE_HISTORY_stepNN``, ``hold_EDGE_HISTORY_stepNN``
+     - 8 a step
+     - one step of the nine searches of that kind, data edge and history
 
-hb_inv_x2 takes 9 runs a corner, and each flop about 60. The whole library with the kit flop
-at the four corners took 768 runs and 901 s on 8 cores in the run that wrote the committed
-Liberty, with 117 minutes of processor time. The last line of
-``python -m basalt.characterise`` in ``make`` and in the CI log gives these figures.
+hb_inv_x2 takes 9 runs a corner, and each flop 113. The whole library with the kit flop at
+the four corners took 1392 runs and 1433 s on 8 cores in the run that wrote the committed
+Liberty. The last line of ``python -m basalt.characterise`` in ``make`` and in the CI log
+gives these figures.
 
 Every step of a transient lasts 1.5 ns, plus twice the input's ramp, plus 40 ns per pF of
 load. Every output must end each step within 2 % of the rail that the cell's function gives,
@@ -103,15 +103,18 @@ or the run fails. A flop's transients begin from a stored state that the operati
 reaches by ``.nodeset`` from the ``leakage_states`` run, and the first step's check confirms
 it.
 
-A setup or hold race is clocked twice before its measured edge, as a flop in a running design
-has been. The series nodes inside the clocked stages keep the charge that the last clock edges
-left on them for far longer than a clock period, while an operating point leaves them at their
-leakage balance. The race therefore begins from the opposite state. Its first rising edge
-writes the level that the measured edge takes, and its second writes the opposite level. D
-moves in the middle of each high phase, as it does one clock-to-output after the edge in a
-shift register. The clock falls 2 ns before the measured edge, or earlier where the farthest
-data edge of the bracket would overlap its ramp. A check before the race confirms the stored
-level.
+A setup or hold race is clocked before its measured edge, as a flop in a running design has
+been. The series nodes inside the clocked stages keep the charge that the last clock edges
+left on them for far longer than a clock period, and that charge differs between a flop that
+has just toggled and one that has held its level. Every race therefore runs after two
+histories, each with its own reference with D far away, and the table takes the larger of the
+two limits. A toggled flop begins from the opposite state. Its first rising edge writes the
+level that the measured edge takes, and its second writes the opposite level. A held flop
+begins from the operating point of its stored level with D at that level, and one rising edge
+writes the level again. D moves in the middle of each high phase, as it does one
+clock-to-output after the edge in a shift register. The clock falls 2 ns before the measured
+edge, or earlier where the farthest data edge of the bracket would overlap its ramp. A check
+before the race confirms the stored level.
 
 The races run with a relative tolerance of 1e-4 and a longest step of 5 ps, because their
 limit lies on a steep bend of clock-to-output. All other runs take 1e-3 and 200 ps.
@@ -240,12 +243,17 @@ asserts.
 
 Setup and hold, which signoff simulates only at the limit and 30 % short of it, are simulated
 again by ``tests/test_clocked_constraints.py`` from a deck of its own. It takes every setup and
-hold table of both flops at the four corners at 0.1 ns on both pins, clocks the flop twice
-before the measured edge, and simulates the data edge one band past the limit, where the
-flop must pass, and one band short of it, where it must fail. The band is 5 % or 2 ps,
-whichever is larger. It also simulates the data edge at the table's value itself, where the
-flop should pass. Five setup tables push out by 10.01 % to 10.04 % there, a numerical
-difference between the two decks, and stand in ``signoff/pending`` as listed misses. ``tests/test_flop_energy.py`` simulates hb_dff_c2mos_x1 at
+hold table of both flops at the four corners at 0.1 ns on both pins after both histories. Its
+toggled flop is clocked twice before the measured edge, and its held flop begins from the
+operating point of the stored level and is clocked four times with that level. With the data
+edge one band past the limit the flop must pass after each history, and one band short of it
+it must fail after at least one. The band is 5 % or 2 ps, whichever is larger. The test also
+simulates the data edge at the table's value itself, where the flop should pass. After the
+held history six setup tables push out by up to 10.17 % there, because the test's held flop
+is clocked four times and the characteriser's once. They stand in ``signoff/pending`` as
+listed misses, beside five toggled setup tables that pushed out by up to 10.04 % against the
+Liberty before the held history was added and pass now.
+``tests/test_flop_energy.py`` simulates hb_dff_c2mos_x1 at
 typ_1p20V_25C with 0.1 ns edges and 7 fF on Q, and compares the energy from VDD of three
 clock edges with what a tool charges from the Liberty. The values below are printed by
 ``python3 -m pytest -s`` on the two files, with the committed Liberty.
@@ -258,9 +266,13 @@ clock edges with what a tool charges from the Liberty. The values below are prin
      - Liberty
      - Second value
      - Tolerance
-   * - hold, D falling, hb_dff_dice_x1, slow_1p08V_m40C
-     - 130.5 ps
-     - push-out 13.88 % one band short, 9.89 % at the limit, 6.86 % one band past
+   * - hold, D falling, hb_dff_dice_x1, slow_1p08V_m40C, held
+     - 131.1 ps
+     - push-out 13.91 % one band short, 9.92 % at the limit, 6.92 % one band past
+     - 10 % push-out
+   * - setup, D falling, hb_dff_dice_x1, slow_1p08V_m40C, held
+     - 44.53 ps
+     - push-out 10.75 % one band short, 10.10 % at the limit, 9.53 % one band past
      - 10 % push-out
    * - CLK rising, Q rising, Q arc plus CLK
      - 35.36 fJ

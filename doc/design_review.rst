@@ -859,7 +859,7 @@ a test that it ran.
 Faults in the characterisation
 ------------------------------
 
-Two faults of the Liberty were found by simulating it again, each shown with its figures.
+Three faults of the Liberty were found by simulating it again, each shown with its figures.
 
 .. list-table::
    :header-rows: 1
@@ -872,7 +872,7 @@ Two faults of the Liberty were found by simulating it again, each shown with its
      - Covered by
    * - C1
      - Races began from an operating point, so hold with D falling of hb_dff_dice_x1 at
-       slow_1p08V_m40C read 121.2 ps, not 130.5 ps.
+       slow_1p08V_m40C read 121.2 ps, where two clock cycles gave 130.5 ps.
      - low
      - Races follow two clock cycles at a tighter tolerance.
      - ``tests/test_clocked_constraints.py``
@@ -882,3 +882,10 @@ Two faults of the Liberty were found by simulating it again, each shown with its
      - low
      - No clock energy on a rising edge when D differs from Q.
      - ``tests/test_flop_energy.py``
+   * - C3
+     - Races followed only a toggle, so setup with D falling of hb_dff_dice_x1 at
+       slow_1p08V_m40C read 42.68 ps, and a flop that had held its level pushed out by
+       10.02 % one band past it.
+     - low
+     - Races also run after a held level, and the table takes the larger limit, now 44.53 ps.
+     - ``tests/test_clocked_constraints.py``

@@ -100,7 +100,7 @@ the plain stages of its neighbours until they flip, and the doubled width keeps 
 short at the slow cold corner, where the drive is weakest. The half-clocked latch therefore
 writes reliably, and the fully clocked fallback is not needed. The evidence is the
 characterisation run that wrote the committed Liberty: the logic check of the CI sign-off
-passes at all four corners, and at slow_1p08V_m40C the flop needs 213.4 ps of setup (the
+passes at all four corners, and at slow_1p08V_m40C the flop needs 215.9 ps of setup (the
 datasheet of hb_dff_dice_x1), against 276.5 ps for sg13g2_dfrbp_1.
 
 Single-event upsets

@@ -1,3 +1,4 @@
+import itertools
 import os
 import re
 import time
@@ -185,30 +186,56 @@ def level_at(trial, pin, time):
     return level
 
 
-RACES = [(kind, edge, slews) for kind in ("setup", "hold") for edge in (1, 0) for slews in ((10e-12, 10e-12), (500e-12, 10e-12), (10e-12, 500e-12))]
+RACES = [(kind, edge, slews, history) for kind in ("setup", "hold") for edge in (1, 0) for history in characterise.HISTORIES
+         for slews in ((10e-12, 10e-12), (500e-12, 10e-12), (10e-12, 500e-12))]
 
 
-@pytest.mark.parametrize(("kind", "edge", "slews"), RACES, ids=[f"{kind}-{edge}-{slews[0] * 1e12:g}-{slews[1] * 1e12:g}" for kind, edge, slews in RACES])
-def test_race_follows_two_clock_cycles(kind, edge, slews):
+@pytest.mark.parametrize(("kind", "edge", "slews", "history"), RACES,
+                         ids=[f"{kind}-{edge}-{slews[0] * 1e12:g}-{slews[1] * 1e12:g}-{history}" for kind, edge, slews, history in RACES])
+def test_race_follows_its_history(kind, edge, slews, history):
     target = characterise.library_target("hb_dff_c2mos_x1", FIXTURES)
     related, constrained = slews
     reach = characterise.REACH + characterise.ramp(related) + characterise.ramp(constrained)
+    cycles = 2 if history == "toggled" else 1
+    stored = 1 - edge if kind == "setup" else edge
+    begins = 1 - stored if history == "toggled" else stored
+    assert characterise.race_start(target, kind, edge, history) == ({"D": begins, "CLK": 0}, begins)
     for gap in (-reach, reach):
-        trial, (moment, watched) = characterise.race(target, 1.2, kind, edge, gap, related, constrained, 1e-15, "r")
+        trial, (moment, watched) = characterise.race(target, 1.2, kind, edge, gap, related, constrained, 1e-15, "r", history)
         rises = sorted(found.time for found in trial.edges if found.pin == "CLK" and found.level == 1)
         falls = sorted(found.time for found in trial.edges if found.pin == "CLK" and found.level == 0)
-        assert rises[-1] == moment and len(rises) == 3 and len(falls) == 2
-        stored = 1 - edge if kind == "setup" else edge
-        assert (trial.start["D"], level_at(trial, "D", rises[0]), level_at(trial, "D", rises[1])) == (1 - stored, 1 - stored, stored)
-        assert level_at(trial, "D", falls[1]) == 1 - edge
-        assert characterise.race_start(target, kind, edge) == ({"D": 1 - stored, "CLK": 0}, 1 - stored)
+        assert rises[-1] == moment and len(rises) == cycles + 1 and len(falls) == cycles
+
+        # a toggled flop writes the opposite level and then the stored one, and a held flop writes its level again
+        written = [level_at(trial, "D", rise) for rise in rises[:-1]]
+        assert trial.start["D"] == begins
+        assert written == ([1 - stored, stored] if history == "toggled" else [stored])
+        assert level_at(trial, "D", falls[-1]) == 1 - edge
 
         # the clock's last fall and its data moves lie clear of the hold window and of the farthest race edge
-        assert moment - falls[1] > characterise.LOW_PHASE - 1e-15
+        assert moment - falls[-1] > characterise.LOW_PHASE - 1e-15
         data = sorted(found.time for found in trial.edges if found.pin == "D")
         assert all(rises[at] + characterise.ramp(related) < data[at] < falls[at] - characterise.ramp(related) for at in range(len(data) - 1))
-        assert falls[1] + characterise.ramp(related) / 2 < data[-1] - characterise.ramp(constrained) / 2
+        assert falls[-1] + characterise.ramp(related) / 2 < data[-1] - characterise.ramp(constrained) / 2
         assert [level for _, _, level in watched.values()] == [1 - stored]
+
+
+@pytest.mark.parametrize("larger", characterise.HISTORIES)
+def test_constraint_takes_the_larger_limit_of_the_two_histories(larger):
+    target = characterise.library_target("hb_dff_c2mos_x1", FIXTURES)
+    plan = characterise.Plan(target, ngspice.corner(TYPICAL), "unused", characterise.MOST_STEPS)
+    size = len(characterise.INDEX.constraint_slews)
+    for kind, edge, history in itertools.product(("setup", "hold"), (1, 0), characterise.HISTORIES):
+        for r, c in itertools.product(range(size), repeat=2):
+            search = characterise.Search("race", -1e-10, 1e-10)
+            search.passing = (20e-12 if history == larger else 10e-12) + (r * size + c) * 1e-12 - 50e-12 * (kind == "hold")
+            plan.searches.append(((kind, edge, history, r, c), search, None, None))
+    figures = characterise.Figures(target)
+    plan.constraints(figures)
+    for constraint in figures.constraints:
+        offset = -50e-12 if constraint.kind == "hold_rising" else 0.0
+        for edge in ("rise", "fall"):
+            assert constraint.tables[edge] == [[pytest.approx(20e-12 + (r * size + c) * 1e-12 + offset) for c in range(size)] for r in range(size)]
 
 
 # figures that signoff compares only within a factor, against a second simulation

@@ -12,6 +12,6 @@ module hb_dff_c2mos_x1 (D, CLK, Q);
   specify
     (posedge CLK => (Q +: D)) = (0.2903, 0.3092);
     $hold(posedge CLK, D, 0.026);
-    $setup(D, posedge CLK, 0.0742);
+    $setup(D, posedge CLK, 0.0748);
   endspecify
 endmodule

@@ -11,7 +11,7 @@ module hb_dff_dice_x1 (D, CLK, Q);
 
   specify
     (posedge CLK => (Q +: D)) = (0.3476, 0.4608);
-    $hold(posedge CLK, D, 0.0742);
-    $setup(D, posedge CLK, 0.1101);
+    $hold(posedge CLK, D, 0.0748);
+    $setup(D, posedge CLK, 0.1113);
   endspecify
 endmodule
