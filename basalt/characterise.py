@@ -602,7 +602,7 @@ def race(target, vdd, kind, edge, gap, related, constrained, load, prefix, histo
     clock to the last crossing of each output that the clock switches."""
     clock, data = target.flop["clocked_on"], target.flop["next_state"]
     span, reach = window(max(related, constrained), load), REACH + ramp(related) + ramp(constrained)
-    start, _ = race_start(target, kind, edge, history)
+    start, begins = race_start(target, kind, edge, history)
     stored = 1 - edge if kind == "setup" else edge
     trial = Trial(start, 0.0, loads={pin: load for pin in target.outputs})
 
@@ -615,6 +615,9 @@ def race(target, vdd, kind, edge, gap, related, constrained, load, prefix, histo
     # D moves in the middle of each high phase, clear of the hold window, as it does a clock-to-output after the edge in a
     # shift register
     first = span / 4
+    for pin, level in outputs_at(target, {**start, **stored_levels(target, begins)}).items():
+        at = first - ramp(related) / 2 - GUARD
+        trial.checks.append((trial.level(f"{prefix}s{node(pin)}", node(pin), at), level, f"{pin} at the start of {prefix}"))
     rises = [first, first + 2 * span] if history == "toggled" else [first]
     for rise in rises:
         trial.edges += [Edge(clock, rise, 1, related), Edge(clock, rise + span, 0, related)]

@@ -114,7 +114,8 @@ begins from the operating point of its stored level with D at that level, and on
 writes the level again. D moves in the middle of each high phase, as it does one
 clock-to-output after the edge in a shift register. The clock falls 2 ns before the measured
 edge, or earlier where the farthest data edge of the bracket would overlap its ramp. A check
-before the race confirms the stored level.
+at the start of the trial confirms the state of the operating point, and one before the race
+the stored level.
 
 The races run with a relative tolerance of 1e-4 and a longest step of 5 ps, because their
 limit lies on a steep bend of clock-to-output. All other runs take 1e-3 and 200 ps.

@@ -205,6 +205,7 @@ def test_race_follows_its_history(kind, edge, slews, history):
         rises = sorted(found.time for found in trial.edges if found.pin == "CLK" and found.level == 1)
         falls = sorted(found.time for found in trial.edges if found.pin == "CLK" and found.level == 0)
         assert rises[-1] == moment and len(rises) == cycles + 1 and len(falls) == cycles
+        assert [(level, what) for _, level, what in trial.checks if "start" in what] == [(begins, "Q at the start of r")]
 
         # a toggled flop writes the opposite level and then the stored one, and a held flop writes its level again
         written = [level_at(trial, "D", rise) for rise in rises[:-1]]

@@ -81,6 +81,9 @@ def clocked_race(flop, corner, kind, edge, gap, history="toggled", volts=None):
     data.append((measured - gap if kind == "setup" else measured + gap, edge))
     clock = [change for rise in rises[:-1] for change in ((rise, 1), (rise + HIGH, 0))]
     clock += [(rises[-1], 1), (measured - CLOCK_FALL_BEFORE, 0), (measured, 1)]
+
+    # Q stands at its starting level until the first edge that writes the stored one
+    first = rises[1] if history == "toggled" else rises[0]
     netlist = EXTRACTED / f"{flop}.spice"
     nodes = " ".join(port.lower() for port in characterise.read_netlist(netlist, flop)[0])
     vdd = corner.vdd
@@ -99,7 +102,7 @@ def clocked_race(flop, corner, kind, edge, gap, history="toggled", volts=None):
         *[f".nodeset v(x0.{net})={value:.6g}" for net, value in (volts or {}).items()],
         ".control",
         f"tran 1p {end:.6g} 0 5p",
-        f"meas tran early find v(q) at={rises[-1] - RAMP:.6g}",
+        f"meas tran early find v(q) at={first - RAMP:.6g}",
         f"meas tran before find v(q) at={measured - RAMP:.6g}",
         f"meas tran after find v(q) at={end - 10e-12:.6g}",
         f"meas tran crossed when v(q)={vdd / 2} {'rise' if taken else 'fall'}=last",
@@ -121,7 +124,7 @@ def simulate(folder, flop, corner, kind, edge, gap, history="toggled", volts=Non
     found = ngspice.run(folder, folder / "deck.sp", ngspice.model_lines(corner), ["kept", "stored", "taken", "delay"])
     vdd = corner.vdd
     if abs(found["kept"] - start * vdd) > 0.1 * vdd:
-        raise BasaltError(f"{folder}: Q is at {found['kept']:.3g} V before the last clock edge of the history, not {start * vdd:g} V")
+        raise BasaltError(f"{folder}: Q is at {found['kept']:.3g} V before the history writes the stored level, not {start * vdd:g} V")
     if abs(found["stored"] - stored * vdd) > 0.1 * vdd:
         raise BasaltError(f"{folder}: Q is at {found['stored']:.3g} V before the measured edge, not {stored * vdd:g} V")
     right = abs(found["taken"] - taken * vdd) <= 0.1 * vdd
