@@ -550,7 +550,7 @@ drive. The bench fails when the simulated delay of the fourth flop lies outside 
 times the sum, which catches a factor of 2 either way.
 
 ``python3 benches/cell_chain.py --jobs 4 --folder build/cell_chain --table
-doc/runs/cell_chain.rst`` made the tables in six minutes on four cores, beside other jobs,
+doc/runs/cell_chain.rst`` made the tables in 110 s with four workers on an idle machine,
 with 11 rate transients a chain and corner. D changes one slew, 20 ps, after each falling
 clock edge. Where both ramps began at the same instant, ngspice stopped on the DICE chain
 with too small a timestep.
@@ -573,7 +573,7 @@ the two clock inverters and the forward inverter to OF took 86, 66 and 86 ps, mo
 slave stage. The present sizes double the clock inverters to the template's widest fingers,
 give I1 and I2 0.80 um and 1.20 um, and make both forward inverters as large as the output
 inverter, so that OF drives a fanout of about one. The falling clock to Q fell to 282 ps and
-the rate rose to 2618 MHz. The cell grew from 9.6 um to 11.04 um wide, and its clock input
+the rate rose to 2619 MHz. The cell grew from 9.6 um to 11.04 um wide, and its clock input
 from 3.2 fF to 4.4 fF at the typical corner.
 
 Three changes of the structure were tried first and none was kept. Each was generated and
@@ -623,7 +623,7 @@ hb_dff_dice_x1 --extracted FOLDER``, on that cell's extracted netlist, gave the 
 for the flop as it was then, one step of the search at the slow corner.
 That gain was not worth the larger clock load, so hb_dff_dice_x1 keeps its sizes. The placer
 of the routing room has since turned the guard gate of the flop, with its listed order and
-sizes kept, and the table above gives it 1833 and 1158 MHz. The rest of
+sizes kept, and the table above gives it 1832 and 1155 MHz. The rest of
 the change waits for cells wider than 23 um, and ``signoff/pending`` names it.
 
 Trim study
