@@ -883,9 +883,8 @@ Three faults of the Liberty were found by simulating it again, each shown with i
      - No clock energy on a rising edge when D differs from Q.
      - ``tests/test_flop_energy.py``
    * - C3
-     - Races followed only a toggle, so setup with D falling of hb_dff_dice_x1 at
-       slow_1p08V_m40C read 42.68 ps, and a flop that had held its level pushed out by
-       10.02 % one band past it.
+     - Races followed only a toggle, so a held hb_dff_dice_x1 pushed out 10.02 % one band past
+       its 42.68 ps setup, D falling, at slow_1p08V_m40C.
      - low
-     - Races also run after a held level, and the table takes the larger limit, now 44.53 ps.
+     - Races also run after a held level, and the larger limit stands.
      - ``tests/test_clocked_constraints.py``
